@@ -1,0 +1,38 @@
+goaz closed-loop gain across the input range, fast mode
+.param vdd=1.8 vcm=0.9 iref=10u
+.include ../spice/stage.spice
+.include fixture.inc
+.include phases/function_fast.inc
+.csparam t_end={t_end}
+
+* SUPPLY
+vvdd vdd_source 0 dc {vdd}
+rvdd vdd_source vdd 0.5
+
+* INPUTS
+rinp inp_source inp 100
+rinn inn_source inn 100
+
+xdut vdd 0 inp inn outp outn vcm iref p1 p1e p2 pr pre mode outp outn goaz_stage
+
+.control
+save outp outn inp inn
+tran 0.1n $&t_end
+let vod = v(outp)-v(outn)
+
+* SAMPLES AFTER THE FIRST TWO
+* Each output is read 0.5 ns before P2 falls, against the input held in that sample's P1.
+
+let k = 2
+while k < 10
+  let t_out = 400e-9 + k*200e-9 + 189.5e-9
+  let t_in = 400e-9 + k*200e-9 + 85e-9
+  meas tran vout find vod at=$&t_out
+  meas tran in_p find v(inp) at=$&t_in
+  meas tran in_n find v(inn) at=$&t_in
+  let gain = vout/(in_p-in_n)
+  echo "gain = $&gain"
+  let k = k + 1
+end
+.endc
+.end

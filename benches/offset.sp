@@ -1,0 +1,31 @@
+goaz input-referred offset after auto-zero, fast mode
+.param vdd=1.8 vcm=0.9 iref=10u
+.include ../spice/stage.spice
+.include fixture.inc
+.include phases/run_fast.inc
+.csparam t_end={t_end}
+
+* SUPPLY
+vvdd vdd_source 0 dc {vdd}
+rvdd vdd_source vdd 0.5
+
+* INPUTS AT VCM
+vinp inp_source 0 dc {vcm}
+rinp inp_source inp 100
+vinn inn_source 0 dc {vcm}
+rinn inn_source inn 100
+
+xdut vdd 0 inp inn outp outn vcm iref p1 p1e p2 pr pre mode outp outn goaz_stage
+
+.control
+save outp outn
+tran 0.1n $&t_end
+let vod = v(outp)-v(outn)
+meas tran vout find vod at=1.5895u
+let vos_mv = 1000*abs(vout)/2
+echo "vos_mv = $&vos_mv"
+meas tran vout_prev find vod at=1.3895u
+let drift_uv = 1e6*abs(vout-vout_prev)/2
+echo "drift_uv = $&drift_uv"
+.endc
+.end

@@ -1,0 +1,30 @@
+goaz differential supply rejection at 1 MHz, held amplification phase
+.param vdd=1.8 vcm=0.9 iref=10u ripple=10m
+.include ../spice/stage.spice
+.include fixture.inc
+.include phases/settle_fast.inc
+.csparam t_end={t_end}
+
+* SUPPLY WITH RIPPLE
+* The ripple starts 0.7 us into the long P2, once the output has settled.
+vvdd vdd_source 0 dc {vdd} sin({vdd} {ripple} 1meg 2u)
+rvdd vdd_source vdd 0.5
+
+* INPUTS AT VCM
+vinp inp_source 0 dc {vcm}
+rinp inp_source inp 100
+vinn inn_source 0 dc {vcm}
+rinn inn_source inn 100
+
+xdut vdd 0 inp inn outp outn vcm iref p1 p1e p2 pr pre mode outp outn goaz_stage
+
+.control
+set wr_singlescale
+set wr_vecnames
+save outp outn vdd
+tran 0.1n 5.2u
+let vod = v(outp)-v(outn)
+let supply = v(vdd)
+wrdata psrr.dat vod supply
+.endc
+.end

@@ -1,0 +1,37 @@
+goaz settling to 0.1 percent, slow mode
+.param vdd=1.8 vcm=0.9 iref=10u vin=0.5
+.include ../spice/stage.spice
+.include fixture.inc
+.include phases/settle_slow.inc
+.csparam t_end={t_end}
+
+* SUPPLY
+vvdd vdd_source 0 dc {vdd}
+rvdd vdd_source vdd 0.5
+
+* INPUT STEP
+vinp inp_source 0 dc {vcm+vin/2}
+rinp inp_source inp 100
+vinn inn_source 0 dc {vcm-vin/2}
+rinn inn_source inn 100
+
+xdut vdd 0 inp inn outp outn vcm iref p1 p1e p2 pr pre mode outp outn goaz_stage
+
+.control
+set wr_singlescale
+set wr_vecnames
+save outp outn p2 xdut.x1 xdut.x2
+tran 0.1n $&t_end
+let vod = v(outp)-v(outn)
+let phase2 = v(p2)
+let xcm = (v(xdut.x1)+v(xdut.x2))/2
+wrdata settle.dat vod phase2
+meas tran xcm_rest find xcm at=4.49u
+meas tran xcm_low min xcm from=4.5u to=4.95u
+meas tran xcm_high max xcm from=4.5u to=4.95u
+let xcm_down = abs(xcm_low-xcm_rest)
+let xcm_up = abs(xcm_high-xcm_rest)
+let xcm_dev_mv = 1000*((xcm_up gt xcm_down)*xcm_up + (xcm_up le xcm_down)*xcm_down)
+echo "xcm_dev_mv = $&xcm_dev_mv"
+.endc
+.end

@@ -1,0 +1,44 @@
+goaz start-up from a supply ramp, and recovery after a mode change
+.param vdd=1.8 vcm=0.9 iref=10u vin=0.5
+.include ../spice/stage.spice
+.include fixture.inc
+.include phases/startup.inc
+.csparam t_end={t_end}
+
+* SUPPLY RAMP
+vvdd vdd_source 0 dc 0 pwl(0 0 0.5u {vdd})
+rvdd vdd_source vdd 0.5
+
+* INPUTS
+vinp inp_source 0 dc {vcm+vin/2}
+rinp inp_source inp 100
+vinn inn_source 0 dc {vcm-vin/2}
+rinn inn_source inn 100
+
+xdut vdd 0 inp inn outp outn vcm iref p1 p1e p2 pr pre mode outp outn goaz_stage
+
+.control
+set wr_singlescale
+set wr_vecnames
+save outp outn p2 vdd mode
+
+* FAST MODE FIRST
+* Every node starts at 0 V.
+tran 0.1n $&t_end uic
+let vod = v(outp)-v(outn)
+let phase2 = v(p2)
+let supply = v(vdd)
+let modeline = v(mode)
+wrdata startup_fast.dat vod phase2 supply modeline
+
+* SLOW MODE FIRST
+alterparam start_fast=0
+reset
+tran 0.1n $&t_end uic
+let vod = v(outp)-v(outn)
+let phase2 = v(p2)
+let supply = v(vdd)
+let modeline = v(mode)
+wrdata startup_slow.dat vod phase2 supply modeline
+.endc
+.end

@@ -1,0 +1,27 @@
+import numpy as np
+
+from measure import MeasureError, NotSettled
+from measure.settling import BEFORE_EDGE, crossings, threshold
+
+
+def held_values(t, y, phase_t, phase_v, before=BEFORE_EDGE):
+    """Falling phase edges and the value of y just ahead of each."""
+    t = np.asarray(t, dtype=float)
+    edges = crossings(phase_t, phase_v, threshold(phase_v), rising=False)
+    edges = edges[edges - before >= t[0]]
+    return edges, np.interp(edges - before, t, np.asarray(y, dtype=float))
+
+
+def time_to_valid(times, values, final, tol):
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if not len(values):
+        raise MeasureError("no samples")
+
+    outside = np.abs(values - final) > tol
+    if outside[-1]:
+        raise NotSettled(f"last sample at {times[-1]:e} s is {abs(values[-1] - final):.3e} V "
+                         f"from {final:.6g} V, tolerance {tol:.3e} V")
+    if not outside.any():
+        return float(times[0])
+    return float(times[np.flatnonzero(outside)[-1] + 1])
