@@ -1,48 +1,70 @@
-* HOLDS FOR THE AC OPERATING POINT
-* These nodes touch only capacitors and open switches. During the transient every resistor here is
-* open (r_off). After it the holds become 10 Mohm and their sources are set so that each node keeps its
-* last transient voltage. TP, TN, CMO and CMT also get 10 Gohm beside their capacitors, which closes the
-* differential and common-mode loops at DC. Without that the solver can settle in the state with the
-* core's inputs and outputs at ground. The holds add a pole near 20 kHz, far below every crossover.
-.param r_off=1e15
-vh1 h1 0 dc {vcm}
-rh1 xdut.tp h1 {r_off}
-rc1 xdut.tp xdut.bfp {r_off}
-vh2 h2 0 dc {vcm}
-rh2 xdut.tn h2 {r_off}
-rc2 xdut.tn xdut.bfn {r_off}
-vh3 h3 0 dc 0.65
-rh3 xdut.cmo h3 {r_off}
-rc3p xdut.cmo outp {r_off}
-rc3n xdut.cmo outn {r_off}
-vh4 h4 0 dc 0.65
-rh4 xdut.cmt h4 {r_off}
-rc4p xdut.cmt xdut.x1 {r_off}
-rc4n xdut.cmt xdut.x2 {r_off}
-vh5 h5 0 dc 0.7
-rh5 xdut.xota.gp1l h5 {r_off}
-vh6 h6 0 dc 0.7
-rh6 xdut.xota.gp1r h6 {r_off}
-vh7 h7 0 dc 0.4
-rh7 xdut.xota.gpcl h7 {r_off}
-vh8 h8 0 dc 0.4
-rh8 xdut.xota.gpcr h8 {r_off}
-vh9 h9 0 dc 0.7
-rh9 xdut.xota.gp2l h9 {r_off}
-vh10 h10 0 dc 0.7
-rh10 xdut.xota.gp2r h10 {r_off}
-vh11 h11 0 dc 0.65
-rh11 xdut.xota.gta h11 {r_off}
-vh12 h12 0 dc 0.65
-rh12 xdut.xota.gtb h12 {r_off}
-vh13 h13 0 dc 0.65
-rh13 xdut.xota.xnest.gna h13 {r_off}
-vh14 h14 0 dc 0.65
-rh14 xdut.xota.xnest.gnb h14 {r_off}
-vh15 h15 0 dc 0.7
-rh15 xdut.xota.xnest.gpa h15 {r_off}
-vh16 h16 0 dc 0.7
-rh16 xdut.xota.xnest.gpb h16 {r_off}
+* PINS FOR THE AC OPERATING POINT
+* The capacitor-only nodes (top plates, CMFB control, coupled gates) have no DC value of their own,
+* and the high-impedance nodes around them turn any error into a rail. So after the transient every
+* node below is pinned to its last transient voltage through 1 GH, which is a short at DC and more than
+* 60 Gohm above 10 Hz. During the transient the pins are open (r_pin = 1e15).
+.param r_pin=1e15
+.param pin1=0.9 pin2=0.9 pin3=0.65 pin4=0.65 pin5=0.9 pin6=0.9 pin7=0.65 pin8=0.65 pin9=0.7 pin10=0.7 pin11=0.4 pin12=0.4 pin13=0.7 pin14=0.7 pin15=0.65 pin16=0.65 pin17=0.65 pin18=0.65 pin19=0.7 pin20=0.7
+vpin1 pin_source1 0 dc {pin1}
+lpin1 pin_source1 pin_coil1 1g
+rpin1 pin_coil1 outp {r_pin}
+vpin2 pin_source2 0 dc {pin2}
+lpin2 pin_source2 pin_coil2 1g
+rpin2 pin_coil2 outn {r_pin}
+vpin3 pin_source3 0 dc {pin3}
+lpin3 pin_source3 pin_coil3 1g
+rpin3 pin_coil3 xdut.x1 {r_pin}
+vpin4 pin_source4 0 dc {pin4}
+lpin4 pin_source4 pin_coil4 1g
+rpin4 pin_coil4 xdut.x2 {r_pin}
+vpin5 pin_source5 0 dc {pin5}
+lpin5 pin_source5 pin_coil5 1g
+rpin5 pin_coil5 xdut.tp {r_pin}
+vpin6 pin_source6 0 dc {pin6}
+lpin6 pin_source6 pin_coil6 1g
+rpin6 pin_coil6 xdut.tn {r_pin}
+vpin7 pin_source7 0 dc {pin7}
+lpin7 pin_source7 pin_coil7 1g
+rpin7 pin_coil7 xdut.cmo {r_pin}
+vpin8 pin_source8 0 dc {pin8}
+lpin8 pin_source8 pin_coil8 1g
+rpin8 pin_coil8 xdut.cmt {r_pin}
+vpin9 pin_source9 0 dc {pin9}
+lpin9 pin_source9 pin_coil9 1g
+rpin9 pin_coil9 xdut.xota.gp1l {r_pin}
+vpin10 pin_source10 0 dc {pin10}
+lpin10 pin_source10 pin_coil10 1g
+rpin10 pin_coil10 xdut.xota.gp1r {r_pin}
+vpin11 pin_source11 0 dc {pin11}
+lpin11 pin_source11 pin_coil11 1g
+rpin11 pin_coil11 xdut.xota.gpcl {r_pin}
+vpin12 pin_source12 0 dc {pin12}
+lpin12 pin_source12 pin_coil12 1g
+rpin12 pin_coil12 xdut.xota.gpcr {r_pin}
+vpin13 pin_source13 0 dc {pin13}
+lpin13 pin_source13 pin_coil13 1g
+rpin13 pin_coil13 xdut.xota.gp2l {r_pin}
+vpin14 pin_source14 0 dc {pin14}
+lpin14 pin_source14 pin_coil14 1g
+rpin14 pin_coil14 xdut.xota.gp2r {r_pin}
+vpin15 pin_source15 0 dc {pin15}
+lpin15 pin_source15 pin_coil15 1g
+rpin15 pin_coil15 xdut.xota.gta {r_pin}
+vpin16 pin_source16 0 dc {pin16}
+lpin16 pin_source16 pin_coil16 1g
+rpin16 pin_coil16 xdut.xota.gtb {r_pin}
+vpin17 pin_source17 0 dc {pin17}
+lpin17 pin_source17 pin_coil17 1g
+rpin17 pin_coil17 xdut.xota.xnest.gna {r_pin}
+vpin18 pin_source18 0 dc {pin18}
+lpin18 pin_source18 pin_coil18 1g
+rpin18 pin_coil18 xdut.xota.xnest.gnb {r_pin}
+vpin19 pin_source19 0 dc {pin19}
+lpin19 pin_source19 pin_coil19 1g
+rpin19 pin_coil19 xdut.xota.xnest.gpa {r_pin}
+vpin20 pin_source20 0 dc {pin20}
+lpin20 pin_source20 pin_coil20 1g
+rpin20 pin_coil20 xdut.xota.xnest.gpb {r_pin}
 
 * LOOP BREAK
 * The stage's AOP and AON (core outputs) reach OUTP and OUTN only through these sources.

@@ -3,9 +3,9 @@ goaz loop stability, fast mode, by double injection at the core outputs
 .include ../spice/stage.spice
 .include fixture.inc
 .include holds.inc
-.include phases/run_fast.inc
-.csparam vdd={vdd}
-.csparam vcm={vcm}
+.include phases/hold_fast.inc
+.csparam supply_level={vdd}
+.csparam t_end={t_end}
 
 * SUPPLY
 vvdd vdd_source 0 dc {vdd}
@@ -22,47 +22,40 @@ xdut vdd 0 inp inn outp outn vcm iref p1 p1e p2 pr pre mode aop aon goaz_stage
 .control
 set wr_singlescale
 set wr_vecnames
-set held = ( xdut.tp xdut.tn xdut.cmo xdut.cmt xdut.xota.gp1l xdut.xota.gp1r xdut.xota.gpcl xdut.xota.gpcr xdut.xota.gp2l xdut.xota.gp2r xdut.xota.gta xdut.xota.gtb xdut.xota.xnest.gna xdut.xota.xnest.gnb xdut.xota.xnest.gpa xdut.xota.xnest.gpb )
-set hold_resistors = ( rh1 rh2 rh3 rh4 rh5 rh6 rh7 rh8 rh9 rh10 rh11 rh12 rh13 rh14 rh15 rh16 )
-set feed_resistors = ( rc1 rc2 rc3p rc3n rc4p rc4n )
-set watched = ( outp outn xdut.x1 xdut.x2 $held )
-set phases = ( vp1 vp1e vp2 vpr vpre vmode )
+set pinned = ( outp outn xdut.x1 xdut.x2 xdut.tp xdut.tn xdut.cmo xdut.cmt xdut.xota.gp1l xdut.xota.gp1r xdut.xota.gpcl xdut.xota.gpcr xdut.xota.gp2l xdut.xota.gp2r xdut.xota.gta xdut.xota.gtb xdut.xota.xnest.gna xdut.xota.xnest.gnb xdut.xota.xnest.gpa xdut.xota.xnest.gpb )
+set watched = ( aop aon xdut.xota.tail xdut.xota.d1 xdut.xota.d2 xdut.xota.pc1 xdut.xota.pc2 xdut.xota.xnest.dpa xdut.xota.xnest.dpb xdut.xota.xnest.dna xdut.xota.xnest.dnb )
+set phases = ( p1 p1e p2 pr pre mode )
 set phase_nodes = ( p1_source p1e_source p2_source pr_source pre_source mode_source )
-set phase_start = ( 0 0 0 $&vdd $&vdd $&vdd )
+set phase_start = ( 0 0 0 $&supply_level $&supply_level $&supply_level )
 
-* HELD STATES OF THE FIFTH SAMPLE
-* azc: auto-zero with PR closed (tick 4), azo: auto-zero with the nested path live (tick 7.5),
-* amp: amplification (tick 18).
+* HELD STATES
+* The fifth sample stops and every phase holds, at tick 3 (azc, auto-zero with PR closed), tick 7
+* (azo, auto-zero with the nested path live) or tick 15 (amp, amplification), so the circuit settles there.
 set states = ( azc azo amp )
-set stops = ( 1.24u 1.275u 1.38u )
 let k = 1
 while k <= $#states
   set state = $states[$&k]
-  set stop = $stops[$&k]
-  tran 0.1n $stop
-  * HOLD THE LAST TRANSIENT STATE
+  foreach other $states
+    alterparam sel_$other=0
+  end
+  alterparam sel_$state=1
+  reset
+  tran 0.1n $&t_end
+  * PIN THE LAST TRANSIENT STATE
   let last = length(time) - 1
   let i = 1
-  while i <= $#held
-    set node = $held[$&i]
+  while i <= $#pinned
+    set node = $pinned[$&i]
     let level_now = v($node)[last]
-    alter vh$&i dc = $&level_now
+    alterparam pin$&i=$&level_now
     let i = i + 1
   end
-  let level_now = v(xdut.tp)[last] + 1e-3*(v(xdut.tp)[last] - v(xdut.bfp)[last])
-  alter vh1 dc = $&level_now
-  let level_now = v(xdut.tn)[last] + 1e-3*(v(xdut.tn)[last] - v(xdut.bfn)[last])
-  alter vh2 dc = $&level_now
-  let level_now = v(xdut.cmo)[last] + 1e-3*(2*v(xdut.cmo)[last] - v(outp)[last] - v(outn)[last])
-  alter vh3 dc = $&level_now
-  let level_now = v(xdut.cmt)[last] + 1e-3*(2*v(xdut.cmt)[last] - v(xdut.x1)[last] - v(xdut.x2)[last])
-  alter vh4 dc = $&level_now
   let i = 1
   while i <= $#phases
-    set source = $phases[$&i]
+    set phase = $phases[$&i]
     set node = $phase_nodes[$&i]
     let level_now = v($node)[last]
-    alter $source dc = $&level_now
+    alterparam dc_$phase=$&level_now
     let i = i + 1
   end
   let watched_tran = vector($#watched)
@@ -73,15 +66,12 @@ while k <= $#states
     let i = i + 1
   end
   set tran_plot = $curplot
-  foreach resistor $hold_resistors
-    alter $resistor = 10meg
-  end
-  foreach resistor $feed_resistors
-    alter $resistor = 10g
-  end
-  option gmin=1e-15
+  alterparam r_pin=1
+  reset
 
   * OPERATING POINT AGAINST THE TRANSIENT
+  * Nodes that are not pinned must come back to their transient voltages, and the pins must carry
+  * almost no current, or the held state was not settled.
   op
   let watched_then = {$tran_plot}.watched_tran
   let gap = 0
@@ -94,6 +84,15 @@ while k <= $#states
   end
   let op_gap_mv = 1000*gap
   echo "op_gap_mv = $&op_gap_mv"
+  let pin_max = 0
+  let i = 1
+  while i <= $#pinned
+    let d = abs(i(lpin$&i))
+    let pin_max = (d gt pin_max)*d + (d le pin_max)*pin_max
+    let i = i + 1
+  end
+  let pin_na = 1e9*pin_max
+  echo "pin_na = $&pin_na"
 
   * DIFFERENTIAL LOOP
   alter vinjp ac = 0.5
@@ -128,20 +127,16 @@ while k <= $#states
   let ti = ir/(1-ir)
   let tv = {$voltage_plot}.tv
   wrdata loop_{$state}_cm.dat tv ti
-  alter iinjp ac = 0
-  alter iinjn ac = 0
 
   * BACK TO THE CLOCKED CIRCUIT
-  foreach resistor $hold_resistors $feed_resistors
-    alter $resistor = 1e15
-  end
-  option gmin=1e-12
+  alterparam r_pin=1e15
   let i = 1
   while i <= $#phases
-    set source = $phases[$&i]
-    alter $source dc = $phase_start[$&i]
+    set phase = $phases[$&i]
+    alterparam dc_$phase=$phase_start[$&i]
     let i = i + 1
   end
+  reset
   let k = k + 1
 end
 .endc

@@ -32,7 +32,8 @@ let modeline = v(mode)
 wrdata startup_fast.dat vod phase2 supply modeline
 
 * SLOW MODE FIRST
-alterparam start_fast=0
+alterparam sel_fast=0
+alterparam sel_slow=1
 reset
 tran 0.1n $&t_end uic
 let vod = v(outp)-v(outn)

@@ -42,8 +42,10 @@ def measure(t, output, phase, supply, tol, mode=None):
     early = (edges > start) & (edges < change) if change is not None else edges > start
     if not early.any():
         raise MeasureError("no sample after the supply comes up")
+    # Before a mode change the output settles to its own level, which may differ from the new mode's.
+    settled = values[early][-1] if change is not None else final
     try:
-        t_start = time_to_valid(edges[early], values[early], final, tol) - start
+        t_start = time_to_valid(edges[early], values[early], settled, tol) - start
     except NotSettled:
         t_start = float("nan")
         notes.append("note: not valid before the mode change")

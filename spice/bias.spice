@@ -17,42 +17,36 @@ XMS0P refslow MODE IREF VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 XCN VBN VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF reservoir
 
 * VBP DIODE
-XMN10 vbpsink VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 uA fast, 2 uA slow
-XMN11 vbpsink VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMK10 VBP vcasn vbpsink VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ holds the sinks near VDS = VBN
+* The sinks hang on the diode directly. A cascode biased from VBP made a loop that stayed off after a
+* supply ramp from 0 V, with VBP at VDD and no current anywhere on the PMOS side.
+XMN10 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 uA fast
+XMN11 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMP10 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same width as the sink, so the same J
 XMP11 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMN12 vbpslown VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ slow mode doubles the diode current for gm
+XMN12 vbpslown VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ slow mode raises the diode current to 5 uA for gm
 XMN13 vbpslown VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMN14 vbpslown VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMP12 vbpslowp VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMP13 vbpslowp VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMS1N vbpslown MODEB vbpsink VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS1P vbpslown MODE vbpsink VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP14 vbpslowp VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMS1N vbpslown MODEB VBP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS1P vbpslown MODE VBP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS2N vbpslowp MODEB VBP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS2P vbpslowp MODE VBP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCP VBP VDD sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF reservoir
-
-* NMOS CASCODE BIAS
-* Two stacked diodes put vcasn one VGS above VBN, so a cascode at J holds its sink at VDS = VBN like the
-* reference diode. The PMOS feed runs out of headroom at ss_cold, where the cascodes fall into triode harmlessly.
-XMP40 vcasn VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 2 uA fast
-XMN40 vcasn vcasn vcasm VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN41 vcasm vcasm VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * CASCODE BIAS VBPC
 * A long-L diode in strong inversion sits about 0.22 V of VSG above an L = 0.5 um cascode at J.
 * Its current per unit doubles in slow mode to keep that margin where the cascode is in weak inversion.
 XMN20 VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5 uA fast, 1 uA slow
-XMN21 vbpcslow VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ second uA in slow mode
-XMS3N vbpcslow MODEB VBPC VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS3P vbpcslow MODE VBPC VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMC0 VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=6.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ L sets VSD of the source device, 0.17 to 0.25 V
-XMC1 VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=6.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMC1 vbpcfast VBPC VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=6.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ fast mode only, half the current per unit
+XMS3N vbpcfast MODE VBPC VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS3P vbpcfast MODEB VBPC VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCC VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF reservoir
 
 * IBNC MIRROR
-XMN30 ibncsink VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5 uA fast, 1 uA slow
-XMK30 vbpi vcasn ibncsink VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMN30 vbpi VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5 uA fast, 1 uA slow
 XMP30 ibncrs vbpi VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascoded diode, same VSD as the output source
 XMP31 vbpi VBPC ibncrs VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCI vbpi VDD sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF filter

@@ -23,7 +23,12 @@ XMC6 PC2 GP1R VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 
 
 * CASCODE BIAS
 XMB1 VBNC VBNC NB VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ replica of the NMOS cascode, fed by IBNC
-XMB2 NB VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the input-pair drains near 0.45 V
+* The triode devices below NB set the input-pair drains near 0.45 V. IBNC drops five times in slow mode,
+* so the fast-mode branch is switched out there. NB drops to about 0.4 V, which suits the lower X of slow mode.
+XMB2 NB VBNC NBS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series, about four times the resistance of all three
+XMB4 NBS VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=11 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ split because 20 um is the longest model bin
+XMB3 NBF VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=11 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ with XMB2 and XMB4, the fast-mode resistance
+XSB NB MODET NBF VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ below 0.5 V, so an nfet is enough
 
 * SECOND STAGE
 XMN2L OUTP X1 VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.6 ps=240.6 $ 120 uA at VBN, gm2 about 2 mS
@@ -34,13 +39,13 @@ XMP2L OUTP GP2L VDD VDD sky130_fd_pr__pfet_01v8 w=150 l=0.5 ad=43.5 as=43.5 pd=3
 XMP2R OUTN GP2R VDD VDD sky130_fd_pr__pfet_01v8 w=150 l=0.5 ad=43.5 as=43.5 pd=300.6 ps=300.6
 
 * MILLER COMPENSATION
-XRZL X1 ZL1 VSS sky130_fd_pr__res_high_po w=1 l=1.2 $ 0.8 kohm, about 1/gm2 in fast mode
-XRSL ZL1 ZL2 VSS sky130_fd_pr__res_high_po w=1 l=6 $ 2.3 kohm more in slow mode
+XRZL X1 ZL1 VSS sky130_fd_pr__res_high_po w=1 l=4 $ 1.7 kohm, puts the zero near p2 with 2.2 pF in auto-zero
+XRSL ZL1 ZL2 VSS sky130_fd_pr__res_high_po w=1 l=15 $ 5 kohm more in slow mode, where gm2 is five times lower
 XSNL ZL1 MODET ZL2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ shorts the slow part in fast mode
 XSPL ZL1 MODEC ZL2 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCCL ZL2 OUTP sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, f_u = gm1/(2 pi Cc) near 60 MHz
-XRZR X2 ZR1 VSS sky130_fd_pr__res_high_po w=1 l=1.2
-XRSR ZR1 ZR2 VSS sky130_fd_pr__res_high_po w=1 l=6
+XRZR X2 ZR1 VSS sky130_fd_pr__res_high_po w=1 l=4
+XRSR ZR1 ZR2 VSS sky130_fd_pr__res_high_po w=1 l=15
 XSNR ZR1 MODET ZR2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XSPR ZR1 MODEC ZR2 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCCR ZR2 OUTN sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2

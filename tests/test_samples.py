@@ -57,7 +57,7 @@ def test_time_to_valid_last_sample_outside():
 
 
 # COMMAND
-def write_startup(signals, path, mode=True):
+def write_startup(signals, path, mode=True, shift=0.0):
     samples = 40
     p1, p2 = signals.phases(samples)
     stop = samples * signals.period
@@ -65,7 +65,7 @@ def write_startup(signals, path, mode=True):
 
     y = np.where(t > START, 1 - np.exp(-(t - START) / TAU), 0.0)
     if mode:
-        y += np.where(t > MODE_CHANGE, GLITCH * np.exp(-(t - MODE_CHANGE) / GLITCH_TAU), 0.0)
+        y += np.where(t > MODE_CHANGE, GLITCH * np.exp(-(t - MODE_CHANGE) / GLITCH_TAU) + shift, 0.0)
     columns = {
         "time": t,
         "vod": y,
@@ -122,3 +122,17 @@ def test_startup_command_without_supply_ramp(tmp_path, signals, command):
 
     assert result.returncode != 0
     assert "already at 10%" in result.stderr
+
+
+def test_startup_against_the_level_before_a_mode_change(tmp_path, signals, process):
+    # The new mode settles 5 mV higher, so the start-up time must use the old mode's own level.
+    falls = write_startup(signals, tmp_path / "startup.txt", shift=5e-3)
+
+    result = process("measure.startup", "startup.txt", "--output", "vod", "--phase", "p2", "--supply", "vdd",
+                     "--mode", "mode", "--tol", "1e-3")
+    figures = signals.figures(result.stdout)
+
+    expected_start = first_fall_after(falls, START + TAU * math.log(1e3)) - START
+    assert result.returncode == 0, result.stderr
+    assert figures["t_start_us"] == pytest.approx(expected_start * 1e6, abs=1e-5)
+    assert figures["t_mode_us"] > 0

@@ -48,9 +48,9 @@ Xgf3 fg3 fvbpc fpr fprb vddc 0 goaz_tg_sm
 Cgf1 fg1 fkick 1p
 Cgf2 fg2 fkick 1p
 Cgf3 fg3 fkick 1p
-Vprf fpr0 0 pulse(0 {vdd} 0 0.2n 0.2n 69.8n 200n)
+Vprf fpr0 0 pulse({vdd} 0 70n 0.2n 0.2n 129.8n 200n)
 Rprf fpr0 fpr 100
-Vprbf fprb0 0 pulse({vdd} 0 0 0.2n 0.2n 69.8n 200n)
+Vprbf fprb0 0 pulse(0 {vdd} 70n 0.2n 0.2n 129.8n 200n)
 Rprbf fprb0 fprb 100
 Vkickf fkick0 0 pwl(0 0 100n 0 100.2n 0.3 300n 0.3 300.2n 0)
 Rkickf fkick0 fkick 100
@@ -60,9 +60,9 @@ Xgs3 sg3 svbpc spr sprb vddc 0 goaz_tg_sm
 Cgs1 sg1 skick 1p
 Cgs2 sg2 skick 1p
 Cgs3 sg3 skick 1p
-Vprs spr0 0 pulse(0 {vdd} 0 0.2n 0.2n 349.8n 1000n)
+Vprs spr0 0 pulse({vdd} 0 350n 0.2n 0.2n 649.8n 1000n)
 Rprs spr0 spr 100
-Vprbs sprb0 0 pulse({vdd} 0 0 0.2n 0.2n 349.8n 1000n)
+Vprbs sprb0 0 pulse(0 {vdd} 350n 0.2n 0.2n 649.8n 1000n)
 Rprbs sprb0 sprb 100
 Vkicks skick0 0 pwl(0 0 500n 0 500.2n 0.3 1500n 0.3 1500.2n 0)
 Rkicks skick0 skick 100
@@ -83,7 +83,7 @@ Epins dpin 0 unit 0 {vdd-0.4}
 
 .control
 set num_threads=1
-save v(fvbn) v(fvbp) v(fvbpc) v(svbn) v(svbp) v(svbpc) v(vddl) v(fsrc) v(ssrc) v(fibnc) v(sibnc)
+save v(fvbn) v(fvbp) v(fvbpc) v(svbn) v(svbp) v(svbpc) v(fg1) v(fg2) v(fg3) v(sg1) v(sg2) v(sg3) v(vddl) v(fsrc) v(ssrc) v(fibnc) v(sibnc)
 save i(vibf) i(vibs) i(vddf) i(vdds) i(vpincf) i(vpincs)
 
 * LEVELS AND CURRENTS
@@ -118,11 +118,16 @@ echo "v_ibnc_pin_fast = $&vibnc_fast"
 echo "v_ibnc_pin_slow = $&vibnc_slow"
 
 * IBNC OVER ITS PIN RANGE
+* Mean current and its spread over pins from 0 to VDD - 0.4 V.
 dc Vunit 0 1 0.02
 let icf = i(vpincf)
 let ics = i(vpincs)
 let ibnc_span_fast_pct = 100 * (vecmax(icf) - vecmin(icf)) / mean(icf)
 let ibnc_span_slow_pct = 100 * (vecmax(ics) - vecmin(ics)) / mean(ics)
+let ibnc_range_fast_ua = 1e6 * mean(icf)
+let ibnc_range_slow_ua = 1e6 * mean(ics)
+echo "ibnc_range_fast_ua = $&ibnc_range_fast_ua"
+echo "ibnc_range_slow_ua = $&ibnc_range_slow_ua"
 echo "ibnc_span_fast_pct = $&ibnc_span_fast_pct"
 echo "ibnc_span_slow_pct = $&ibnc_span_slow_pct"
 
@@ -156,5 +161,37 @@ echo "t_rec_vbpc_ns = $&t_rec_vbpc_ns"
 echo "t_rec_vbn_slow_ns = $&t_rec_vbn_slow_ns"
 echo "t_rec_vbp_slow_ns = $&t_rec_vbp_slow_ns"
 echo "t_rec_vbpc_slow_ns = $&t_rec_vbpc_slow_ns"
+
+* RESTORE ERROR
+* What the coupled gates keep when PR falls: the gate voltage over the last ns before the edge against
+* the level before the kick, worse polarity.
+let wf1 = (time ge 268n) * (time lt 269n)
+let wf2 = (time ge 468n) * (time lt 469n)
+let ws1 = (time ge 1348n) * (time lt 1349n)
+let ws2 = (time ge 2348n) * (time lt 2349n)
+let e1 = abs(mean(v(fg1) * wf1) / mean(wf1) - v(fvbn)[0])
+let e2 = abs(mean(v(fg1) * wf2) / mean(wf2) - v(fvbn)[0])
+let err_pr_vbn_mv = 1e3 * ((e1 gt e2) * e1 + (e1 le e2) * e2)
+let e1 = abs(mean(v(fg2) * wf1) / mean(wf1) - v(fvbp)[0])
+let e2 = abs(mean(v(fg2) * wf2) / mean(wf2) - v(fvbp)[0])
+let err_pr_vbp_mv = 1e3 * ((e1 gt e2) * e1 + (e1 le e2) * e2)
+let e1 = abs(mean(v(fg3) * wf1) / mean(wf1) - v(fvbpc)[0])
+let e2 = abs(mean(v(fg3) * wf2) / mean(wf2) - v(fvbpc)[0])
+let err_pr_vbpc_mv = 1e3 * ((e1 gt e2) * e1 + (e1 le e2) * e2)
+let e1 = abs(mean(v(sg1) * ws1) / mean(ws1) - v(svbn)[0])
+let e2 = abs(mean(v(sg1) * ws2) / mean(ws2) - v(svbn)[0])
+let err_pr_vbn_slow_mv = 1e3 * ((e1 gt e2) * e1 + (e1 le e2) * e2)
+let e1 = abs(mean(v(sg2) * ws1) / mean(ws1) - v(svbp)[0])
+let e2 = abs(mean(v(sg2) * ws2) / mean(ws2) - v(svbp)[0])
+let err_pr_vbp_slow_mv = 1e3 * ((e1 gt e2) * e1 + (e1 le e2) * e2)
+let e1 = abs(mean(v(sg3) * ws1) / mean(ws1) - v(svbpc)[0])
+let e2 = abs(mean(v(sg3) * ws2) / mean(ws2) - v(svbpc)[0])
+let err_pr_vbpc_slow_mv = 1e3 * ((e1 gt e2) * e1 + (e1 le e2) * e2)
+echo "err_pr_vbn_mv = $&err_pr_vbn_mv"
+echo "err_pr_vbp_mv = $&err_pr_vbp_mv"
+echo "err_pr_vbpc_mv = $&err_pr_vbpc_mv"
+echo "err_pr_vbn_slow_mv = $&err_pr_vbn_slow_mv"
+echo "err_pr_vbp_slow_mv = $&err_pr_vbp_slow_mv"
+echo "err_pr_vbpc_slow_mv = $&err_pr_vbpc_slow_mv"
 .endc
 .end

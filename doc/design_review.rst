@@ -1,0 +1,168 @@
+Design review
+=============
+
+The plan of goaz was reviewed before design work by reviewers who had no part in it, working concrete
+cases by hand. A second review of the plan and the specification followed (R2 rows). Findings made
+while building the first cut, which change the architecture, are rows N1 to N3. Each row gives the
+failing case, its severity, the fix or the reason for none, the run that covers it and the result so far.
+Results name their run. "tt" results come from ``signoff sim`` of the schematic at the typical corner,
+"CI" results from ``signoff run signoff/goaz.toml``. Where the covering part is not built the result is
+"pending", and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 14 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+     - Result
+   * - DR-1
+     - A class-AB branch of PMOS diode, NMOS input, PMOS input and NMOS diode needs more than 1.62 V at
+       ss_cold, so the branch and the gates restored from it starve.
+     - serious
+     - No branch stacks two inputs (N2). Level shifts are switched-capacitor batteries restored in PR, and
+       the coupled gates take their DC level from replica diodes in goaz_bias.
+     - slew and settle_fast at ss_cold; slew prints the nested branch currents
+     - tt: 76 uA in the four branches at rest, 129 uA peak in branch A during the step. ss_cold: see CI.
+   * - DR-2
+     - The boost raises only the rising side's source, so common-mode current flows into the Miller
+       capacitors and the first-stage common mode moves by about 0.17 V.
+     - serious
+     - A third class-AB output boosts the tail (two tail halves coupled from the NMOS-side branch outputs).
+     - settle_fast prints xcm_dev_mv at every corner
+     - tt: 41 mV. Other corners: see CI.
+   * - DR-3
+     - A held phase leaves top plates, coupled gates and CMFB control nodes on capacitors only, and a plain
+       operating point places them by gmin.
+     - serious
+     - The loop and gain decks run a clocked transient into a held phase, then pin every capacitor-only and
+       high-impedance node to its transient voltage through 1 GH for the AC analysis. 1 Tohm holds were
+       tried first and failed (design notes).
+     - gain, loop_fast and loop_slow print op_gap_mv (unpinned nodes against the transient) and pin_na
+     - tt: op_gap_mv at most 0.004, pin current at most 0.4 nA
+   * - DR-4
+     - A transmission gate at 0.9 V with 1.62 V of drive at ss_cold has both halves near or below
+       threshold, which puts a pole beside the auto-zero crossover.
+     - serious
+     - Worse than the review found (N3): the sized gates read 22 to 626 kohm at ss_cold. Not fixed.
+     - pm_az rows, function and offset at ss_cold; tgate_ron at ss_cold
+     - open, pending
+   * - DR-5
+     - A start-up wait with auto-zero only leaves the CMFB capacitors at their power-up charge.
+     - serious
+     - Whole P1 and P2 samples run after reset, and PRE presets the CMFB. The stage itself takes its
+       phases from the bench until the phase generator exists.
+     - startup, from 0 V, at every corner
+     - tt: 1.14 us fast, 3.90 us slow
+   * - DR-6
+     - Eight slow samples of wait take 8 us, against the 5 us start-up limit.
+     - serious
+     - READY after 8 samples in fast mode and 2 in slow mode (phase generator, not built).
+     - startup in both modes
+     - stage part met at tt; READY pending
+   * - DR-7
+     - A SPEED change inside P2 switches bias and nulling resistors mid-sample.
+     - serious
+     - The generator registers SPEED and changes MODE only at tick 0 (not built). The startup bench changes
+       MODE at tick 0 and prints the recovery time.
+     - logic bench (pending); startup prints t_mode_us
+     - tt: 3.95 us to valid samples after fast to slow, 2.19 us after slow to fast
+   * - DR-8
+     - Restore switches opening with P1E leave charge on the coupled gates that auto-zero never stores.
+     - serious
+     - PR opens two ticks before P1E, so the op-amp stores that error.
+     - offset, 20 samples at every corner; pm_az rows
+     - tt: see CI
+   * - DR-9
+     - A two-pole loop at 55 to 58 degrees needs 10.5 to 11.7 time constants, not 6.9.
+     - serious
+     - The amplification phase is designed for 75 degrees or more.
+     - settle rows and pm_amp rows at every corner
+     - tt: pm_amp 81 degrees in both modes
+   * - DR-10
+     - At ss_cold the tail sits about 50 mV above its Vdsat.
+     - serious
+     - Wide input pair at 0.5 uA/um and a tail at 1 uA/um. No isolated well.
+     - gain prints tail_margin_mv at every corner
+     - tt: about 190 mV. ss_cold: see CI.
+   * - DR-11
+     - Holding the nested bias at zero to disable the block also starves the references, so the slew ratio
+       reads as a false pass.
+     - minor
+     - The disabled run holds PR high, which clamps the coupled gates while the bias runs.
+     - slew prints idd_boost_ua and idd_plain_ua
+     - tt: 389 uA and 406 uA
+   * - DR-12
+     - Flip-flops and clock tree at 100 MHz draw about 63 uA, not 40.
+     - minor
+     - 65 uA fast and 20 uA slow for drivers and logic.
+     - power rows
+     - drivers 10 uA at tt (drv_edges); logic pending
+   * - DR-13
+     - The kT/C figure covers only the sampling switch.
+     - minor
+     - The datasheet will give 150 to 180 uV rms as an estimate from .noise.
+     - datasheet noise estimate
+     - pending
+   * - DR-14
+     - A run of goaz with the kit cells at transistor level takes about three minutes.
+     - minor
+     - Offset and PSRR run on goaz_stage.
+     - CI wall time
+     - see CI
+   * - R2-1
+     - From 0 V the auto-zero connection has a stable dead state: inputs and outputs at ground, pair off,
+       X at VDD.
+     - serious
+     - Held: the core in unity gain converged to that state from 0 V (scratch DC run, tt). While PRE is
+       high, switches tie the core inputs and outputs to VCM, the CMFB ties X1, X2, CMO and CMT to VBN, and
+       PR holds the coupled gates. The startup bench starts every node at 0 V.
+     - startup at every corner
+     - tt: met (1.14 us and 3.90 us)
+   * - R2-2
+     - The settling rows require the extracted core, but their benches simulate the schematic.
+     - serious
+     - Held for the plan. Once the core is drawn, goaz_ota gets ``layout`` in signoff/goaz.toml and every
+       bench of that configuration, the settling decks included, simulates the extracted netlist, and a
+       failed extraction fails them. Until then the layout stands in signoff/pending.
+     - settle_fast, settle_slow
+     - pending (no layout)
+   * - R2-3
+     - Auto-zero phase margin measured only with PR open misses the first 60 ns of P1E, where the coupled
+       gates are clamped.
+     - serious
+     - Held: PR closed gives the lower margin at tt. The loop decks hold the auto-zero phase with PR closed
+       (azc) and open (azo) and report the lower margin.
+     - loop_fast, loop_slow
+     - tt: see CI
+   * - R2-4
+     - No strobe leaves goaz, so a user capturing from READY can sample at tick 0.
+     - serious
+     - The phase generator (not built) must output a capture strobe that rises at tick 18 and falls at
+       tick 19 of every sample in both modes, and the function bench must capture on it.
+     - function bench on goaz
+     - pending
+   * - N1
+     - pfet_01v8 needs VSG of 1.08 V at tt and 1.2 V at ss_cold (1 uA/um, L = 0.5 um), so a PMOS-input
+       second stage puts the first-stage outputs near 0.4 V at 1.62 V.
+     - serious
+     - The first stage drives the second-stage NMOS. The nested block and the link capacitors drive the
+       second-stage PMOS.
+     - gain and settle_fast at ss_cold
+     - tt met; corners: see CI
+   * - N2
+     - A complementary class-AB input pair needs VGS + VSG of about 1.9 V between its gates at ss_cold.
+     - serious
+     - Pseudo-differential class-AB branches, one input device each, gates coupled from the core inputs.
+       They also answer the input common mode (design notes).
+     - settle_fast xcm_dev_mv; pm_cm rows
+     - tt: 41 mV, pm_cm 53 degrees or more
+   * - N3
+     - Mid-rail transmission gates do not conduct at ss_cold (22 to 626 kohm for the sized gates).
+     - serious
+     - Constant-VGS (bootstrapped) drive for the mid-rail switches. Not built.
+     - tgate_ron at ss_cold; rows at ss_cold
+     - open, pending

@@ -1,0 +1,47 @@
+# Design notes
+
+Each note is a failure met while building the first cut, with its cause and the fix. Figures name the run that gave them.
+
+## PMOS threshold moved the second-stage input to the NMOS
+
+The plan drove the second-stage PMOS from the first-stage output. On this kit pfet_01v8 needs VSG = 1.08 V at 1 uA/um and L = 0.5 um at tt and 1.2 V at ss, -40 C (hand DC sweeps of single devices). At 1.62 V that leaves the first-stage output near 0.4 V, below what the telescopic NMOS branch needs with its input at 0.9 V.
+
+- Fix: the first-stage outputs X1 and X2 drive the second-stage NMOS, whose VGS (0.63 to 0.71 V over the corners) sets the first-stage output level. The PMOS of the inverter is the device that the nested block and the link capacitor drive.
+
+## The complementary class-AB pair does not fit in the supply
+
+A series NMOS and PMOS input pair needs VGS + VSG, about 0.75 + 1.15 V at ss, -40 C, between its gates, more than 1.62 V.
+
+- Fix: each class-AB branch is one input device with its source on a rail and its gate coupled to a core input through a level-shift capacitor, loaded by a diode. Branches A and B take INP and INN. NMOS-input branches make the PMOS-side outputs, PMOS-input branches the NMOS-side outputs (cross-coupled copies). Each branch fits with a diode and one drain-source drop.
+- Consequence: a branch also answers the input common mode, so the nested path pushes the first-stage output common mode when the core inputs move together. The first-stage CMFB holds it in normal operation. See the latch note below.
+
+## Mid-rail transmission gates do not conduct at ss, -40 C
+
+A gate of nfet and pfet W = 10 um, L = 0.15 um measures 730 ohm at 0.9 V at tt and 115 kohm at ss, -40 C, 1.62 V, because both halves sit below threshold (hand DC sweep). The sized gates read 22 to 626 kohm there (tgate_ron at ss_cold).
+
+- Not fixed. The mid-rail switches need a constant-VGS (bootstrapped) drive. The rows at ss_cold stay on the pending list.
+
+## The core wakes up dead from ground
+
+With its inputs tied to its outputs and no other path, the core's DC solution from 0 V has both outputs at 2 mV, X at VDD and the input pair off (scratch unity-gain deck of goaz_ota, tt). The first-stage CMFB cannot act through a pair that is off.
+
+- Fix: while PRE is high, switches tie the core inputs and outputs to VCM, the CMFB ties X1 and X2 and its control nodes to VBN, and PR holds the coupled gates at their replica levels. The stage then leaves reset at its operating point.
+
+## A wrong input latched the stage
+
+During bench development the gain deck applied an input at -0.125 V. In the next P2 the top plates were kicked to 1.4 V, the nested branches pushed X1 and X2 to VDD and both outputs stayed at ground for the rest of the run (scratch copy of the gain deck, tt). Only PRE brings the stage back from that state.
+
+- Cause of the wrong input: a control vector named vcm resolved to the AC voltage of node vcm once an AC plot was current. The decks now use names that no node has.
+- The latch itself is a property of the design that remains. It needs an input far outside the range and is cleared by reset, but a detector for it is not built.
+
+## The AC operating point did not match the clocked circuit
+
+Holding the capacitor-only nodes through 1 Tohm gave operating points up to 1.18 V away from the transient, with the core dead, because every junction carries gmin of 1e-12 S and pulls harder than the hold. Stronger holds left the core open-loop at DC, where a 1 mV error in a held node moved the outputs by 0.4 V.
+
+- Fix: after the transient the holds become 10 Mohm, TP, TN, CMO and CMT also get 10 Mohm beside their capacitors so both loops are closed at DC, and the transient's state is given to the solver as a nodeset. The gap is 0.1 mV in P2 (gain and loop_fast at tt). The holds add a pole near 20 kHz, far below the crossovers.
+
+## Replica levels recover slowly
+
+The 2 pF reservoirs on VBN, VBP and VBPC recover from a 1 pF switched load in 78 to 98 ns, 104 to 141 ns and more than 200 ns (bias_dc at the four corners), slower than the 60 ns of PR in fast mode. The diodes' gm is bounded by the bias budget.
+
+- Not fixed in the first cut. The error that PR leaves on the coupled gates is stored by the auto-zero, and it sets bias currents only.
