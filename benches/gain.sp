@@ -79,6 +79,9 @@ foreach level -0.25 0 0.25
   end
   let op_gap_mv = 1000*gap
   echo "op_gap_mv = $&op_gap_mv"
+  let gap_ok = op_gap_mv le 1
+  set gap_ok = $&gap_ok
+  set gap_mv = $&op_gap_mv
   let pin_max = 0
   let i = 1
   while i <= $#pinned
@@ -98,7 +101,11 @@ foreach level -0.25 0 0.25
   ac lin 1 10 10
   let a = (v(aop)-v(aon))/(v(xdut.tn)-v(xdut.tp))
   let dc_gain_db = db(a)
-  echo "dc_gain_db = $&dc_gain_db"
+  if $gap_ok
+    echo "dc_gain_db = $&dc_gain_db"
+  else
+    echo "note: operating point is $gap_mv mV from the transient, no gain figure"
+  end
 
   * BACK TO THE CLOCKED CIRCUIT
   alterparam r_pin=1e15

@@ -84,6 +84,9 @@ while k <= $#states
   end
   let op_gap_mv = 1000*gap
   echo "op_gap_mv = $&op_gap_mv"
+  let gap_ok = op_gap_mv le 1
+  set gap_ok = $&gap_ok
+  set gap_mv = $&op_gap_mv
   let pin_max = 0
   let i = 1
   while i <= $#pinned
@@ -108,7 +111,12 @@ while k <= $#states
   let ir = i(vinjp)-i(vinjn)
   let ti = ir/(1-ir)
   let tv = {$voltage_plot}.tv
-  wrdata loop_{$state}_dm.dat tv ti
+  * A held state whose operating point is not the transient's gives no loop data.
+  if $gap_ok
+    wrdata loop_{$state}_dm.dat tv ti
+  else
+    echo "note: operating point of $state is $gap_mv mV from the transient, no dm loop data"
+  end
 
   * COMMON-MODE LOOP
   alter iinjp ac = 0
@@ -126,7 +134,12 @@ while k <= $#states
   let ir = i(vinjp)+i(vinjn)
   let ti = ir/(1-ir)
   let tv = {$voltage_plot}.tv
-  wrdata loop_{$state}_cm.dat tv ti
+  * A held state whose operating point is not the transient's gives no loop data.
+  if $gap_ok
+    wrdata loop_{$state}_cm.dat tv ti
+  else
+    echo "note: operating point of $state is $gap_mv mV from the transient, no cm loop data"
+  end
 
   * BACK TO THE CLOCKED CIRCUIT
   alterparam r_pin=1e15

@@ -47,6 +47,7 @@ def main(argv=None):
     parser.add_argument("columns", nargs="+", metavar="COLUMN")
     parser.add_argument("-o", "--output", required=True, help="PNG to write")
     parser.add_argument("--title", default=None)
+    parser.add_argument("--window", nargs=2, type=float, metavar=("FROM", "TO"), help="scale range to plot")
     args = parser.parse_args(argv)
 
     try:
@@ -55,6 +56,13 @@ def main(argv=None):
         print(f"plot_waveform: error: {error}", file=sys.stderr)
         return 1
     scale = data[data.scale]
+    if args.window:
+        keep = (scale >= args.window[0]) & (scale <= args.window[1])
+        if keep.sum() < 2:
+            print("plot_waveform: error: the window holds fewer than two points", file=sys.stderr)
+            return 1
+        scale = scale[keep]
+        data = {name: data[name][keep] for name in args.columns}
 
     # AC DATA ON MAGNITUDE AND PHASE, TRANSIENT ON ONE AXIS
     if any(np.iscomplexobj(data[name]) for name in args.columns):

@@ -36,9 +36,27 @@ During bench development the gain deck applied an input at -0.125 V. In the next
 
 ## The AC operating point did not match the clocked circuit
 
-Holding the capacitor-only nodes through 1 Tohm gave operating points up to 1.18 V away from the transient, with the core dead, because every junction carries gmin of 1e-12 S and pulls harder than the hold. Stronger holds left the core open-loop at DC, where a 1 mV error in a held node moved the outputs by 0.4 V.
+Holding the capacitor-only nodes through 1 Tohm gave operating points up to 1.18 V away from the transient, with the core dead, because every junction carries gmin of 1e-12 S and pulls harder than the hold. Resistive holds with resistors beside the capacitors closed the loops at DC, but the solver still found the dead state in the auto-zero phase, where it is a true DC solution, and a snapshot taken in the middle of a phase was not an equilibrium at all (loop_fast, tt).
 
-- Fix: after the transient the holds become 10 Mohm, TP, TN, CMO and CMT also get 10 Mohm beside their capacitors so both loops are closed at DC, and the transient's state is given to the solver as a nodeset. The gap is 0.1 mV in P2 (gain and loop_fast at tt). The holds add a pole near 20 kHz, far below the crossovers.
+- Fix: the loop and gain decks stop the clock in the phase under test for 1 us (4 us in slow mode), so the circuit settles there, and then pin every capacitor-only and high-impedance node to its transient voltage through 1 GH. The pins are shorts at DC and open above 10 Hz. The unpinned nodes come back within 4 uV of the transient and the pins carry less than 1 nA (gain, loop_fast and loop_slow at tt).
+
+## Slow mode put the input pair in triode
+
+The NMOS cascode bias is a diode on a triode device fed by IBNC. With IBNC five times lower in slow mode the triode drop fell from 0.47 V to 0.21 V, the input-pair drains followed and the pair went into triode. Slow-mode settling then had an 80 ns tail and missed 400 ns (settle_slow, tt).
+
+- Fix: the triode part is split, and MODE switches the fast-mode branch out, so the drains sit at 0.47 V in fast mode and 0.45 V in slow mode. Settling is now 262 ns (settle_slow, tt).
+
+## Auto-zero margin with PR closed
+
+With the coupled gates clamped, only the NMOS half of the inverter amplifies and the auto-zero margin was 49 degrees in fast mode and 44 degrees in slow mode (loop_fast and loop_slow, tt).
+
+- Fix: the nulling resistors were raised to 1.7 kohm in fast mode and 6.7 kohm in slow mode, which puts the zero near the second pole with the auto-zero load. The margins are now 58 and 52 degrees.
+
+## The bias generator stayed off after a supply ramp
+
+The sinks of the VBP diode and of the IBNC mirror had cascodes biased from a PMOS fed by VBP. From 0 V nothing on the PMOS side conducted, so that state held, and the stage never left reset with its bias (startup, tt).
+
+- Fix: the sinks hang on the diodes directly. IREF is external, so the NMOS side always starts.
 
 ## Replica levels recover slowly
 

@@ -1,0 +1,104 @@
+# goaz
+
+goaz is a fully differential, auto-zeroed switched-capacitor stage with a gain of two, on SKY130, for
+the sampled-data front ends of mixed-signal chips. Each side samples its input on Cs and Cf while the
+op-amp sits in unity gain, so the capacitors also store its offset (input offset storage). In the
+amplification phase Cf flips to the output and Cs goes to VCM. It settles a 1 V differential step to
+0.1% in 80 ns at 5 MS/s (fast mode) or 400 ns at 1 MS/s (slow mode), from 1.62 to 1.98 V and -40 to 85 C.
+
+The op-amp is a telescopic cascode first stage and an inverter second stage with Miller capacitors and
+nulling resistors, plus a nested class-AB feedforward block after A. Pena Perez and F. Maloberti,
+"Performance Enhanced Op-Amp for 65nm CMOS Technologies and Below", Proc. IEEE ISCAS 2012, Section III.A.
+Its class-AB outputs reach the first-stage PMOS sources, the PMOS cascode gates, the second-stage PMOS
+and the tail through coupling capacitors and boost the current into the compensation capacitors
+during slewing.
+
+```
+              P1             P1E (opens first)
+  INP ──TG──┬──||Cs──┬───────TG───────┐
+            │        │    ┌─────────┐ │
+            └─TG─||Cf┴────┤ goaz_ota├─┴──┬── OUTP ── 1 pF
+      P2: Cf bottom → OUTP │ + nested│    │
+      P2: Cs bottom → VCM  │  block  │    goaz_cmfb (outputs to the second-stage sinks,
+  INN  (mirror image)  ────┤         ├─── X1 and X2 to the tail)
+                           └────┬────┘
+  IREF ── goaz_bias (x1 fast, x0.2 slow) ── replica levels and IBNC
+  P1 P1E P2 PR PRE MODE ── goaz_drv ── true and complement gate drives
+```
+
+## Blocks
+
+| Cell | File | Contents |
+|---|---|---|
+| goaz_ota | spice/ota.spice, spice/nested.spice | telescopic first stage, inverter second stage, Miller capacitors with MODE-switched res_high_po nulling resistors, link capacitors, and goaz_nested |
+| goaz_nested | spice/nested.spice | four class-AB branches with switched-capacitor level shifts, coupling capacitors and the PR restore switches |
+| goaz_cmfb | spice/cmfb.spice | switched-capacitor CMFB of the outputs (through the second-stage sinks) and of the first-stage outputs (through the tail) |
+| goaz_bias | spice/bias.spice | mirrors IREF into the replica levels VBN, VBP, VBPC and the current IBNC, x1 or x0.2 by MODE |
+| goaz_tg_in, _az, _cm, _fb, _sm | spice/tgate.spice | transmission gates, one subcircuit a size |
+| goaz_drv | spice/drv.spice | matched true and complement drives of the six phases |
+| goaz_stage | spice/stage.spice | capacitor network and switches around the leaf cells |
+
+Every circuit is hand-written SPICE on nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po. The PWL phase
+sources in benches/phases are typed out by scripts/phases.py (`make phases`).
+
+## Ports of goaz_stage
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| INP, INN | input | differential input, plus or minus 0.5 V around VCM |
+| OUTP, OUTN | output | differential output, plus or minus 1 V, valid at the end of P2, 1 pF each |
+| AOP, AON | output | op-amp core outputs; the level above ties them to OUTP and OUTN, and the loop benches break the loop there |
+| VCM | input | common-mode reference, 0.9 V |
+| IREF | input | 10 uA sunk into the stage |
+| P1, P1E, P2, PR, PRE, MODE | input | phases: P1 ticks 0 to 9, P1E 0 to 8, PR 0 to 6, P2 10 to 19; PRE and PR high in reset; MODE 1 is fast mode |
+
+A tick is 10 ns in fast mode and 50 ns in slow mode. The phase generator that will make these phases from
+CLK, RST_N and SPEED is not built yet, so every bench clocks goaz_stage directly.
+
+## Results
+
+All figures below come from `signoff run signoff/goaz.toml` on the schematic of every block (no layout
+is drawn yet), at the corners tt, ss_cold, ss_hot and ff_cold, with 20 fixed-seed mismatch samples for
+offset and PSRR. The phase generator is not built, so the benches clock goaz_stage from the bench and the
+power rows leave out the logic.
+
+| Row | Limit | tt | Worst corner | Status |
+|---|---|---|---|---|
+| Closed-loop gain, tt | 1.99 to 2.01 | 1.9999 to 2.0011 | | met |
+| Closed-loop gain | 1.99 to 2.01 | | 1.403 to 3.792 (ss_cold) | missed at ss_cold |
+| Start-up to valid samples | at most 5 us | 3.90 us | 4.90 us (ss_hot) | met |
+| Settling to 0.1%, fast mode | at most 80 ns | 52.1 ns | not settled (ss_cold) | missed at ss_cold |
+| Settling to 0.1%, slow mode | at most 400 ns | 262 ns | not settled (ss_cold, ss_hot) | missed |
+| Op-amp DC gain, 1 V output range | at least 72 dB | 106.3 dB | 99.4 dB (ss_hot) | met |
+| Phase margin, amplification, fast | at least 55 deg | 88.3 deg | no figure (ff_cold) | open |
+| Phase margin, auto-zero, fast | at least 45 deg | 57.7 deg | 32.0 deg (ss_cold) | missed at ss_cold |
+| Phase margin, common mode, fast | at least 45 deg | 60.0 deg | no figure (ff_cold) | open |
+| Phase margin, amplification, slow | at least 55 deg | 88.0 deg | no figure (ss_cold) | open |
+| Phase margin, auto-zero, slow | at least 45 deg | 51.5 deg | 44.3 deg (ff_cold) | missed |
+| Phase margin, common mode, slow | at least 45 deg | 63.8 deg | no figure (ss_cold) | open |
+| Offset after auto-zero, 20 samples | at most 1 mV | 0.237 mV | 6.24 mV (ss_cold) | missed at ss_cold |
+| PSRR at 1 MHz, hold, 20 samples | at least 40 dB | 51.4 dB | 14.9 dB (ss_cold) | missed at ss_cold |
+| Power, fast mode, tt | at most 1.2 mW | 0.703 mW | | met |
+| Power, slow mode, tt | at most 0.3 mW | 0.164 mW | | met |
+| Settling to 0.01%, fast (stretch) | at most 80 ns | 70.3 ns | not settled (ss_cold, ss_hot) | missed |
+| Slew boost ratio (stretch) | at least 3 | 2.14 | 1.24 (ss_cold) | missed |
+| Model, logic and flow rows | | | | not built |
+
+"No figure" means that the held-phase AC operating point came back more than 100 mV from the transient
+there, so the loop bench refused to measure. signoff/pending gives the reason for every open row.
+
+## Commands
+
+```
+make sim     # whole stage at tt, fast mode: function and settling figures, and build/sim/settle_fast_tt.png
+make test    # pytest on the measurement code, then signoff run on each configuration in signoff/
+```
+
+`.ci/run` installs the Python packages into a virtual environment and calls `make test`. The project
+imports numpy, scipy, matplotlib and pytest, all served by PyPI.
+
+The project needs the command `signoff`, the machine's sign-off tool, which runs the benches at every
+corner and mismatch sample and judges each figure against the locked limits in
+signoff/goaz.limits.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+failure stands in signoff/pending, which lists what is missed or not built yet.
