@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan of goaz was reviewed before design work by reviewers who had no part in it, working concrete
-cases by hand. A second review of the plan and the specification followed (R2 rows). Findings made
+The architecture of goaz was reviewed before design work by reviewers who had no part in it, working concrete
+cases by hand. A second review of the architecture and the specification followed (R2 rows). Findings made
 while building the first cut, which change the architecture, are rows N1 to N3. Each row gives the
 failing case, its severity, the fix or the reason for none, the run that covers it and the result so far.
 Results name their run. "tt" results come from ``signoff sim`` of the schematic at the typical corner,
@@ -26,14 +26,15 @@ Results name their run. "tt" results come from ``signoff sim`` of the schematic 
      - No branch stacks two inputs (N2). Level shifts are switched-capacitor batteries restored in PR, and
        the coupled gates take their DC level from replica diodes in goaz_bias.
      - slew and settle_fast at ss_cold; slew prints the nested branch currents
-     - tt: 76 uA in the four branches at rest, 129 uA peak in branch A during the step. ss_cold: see CI.
+     - tt: 77 uA in the four branches at rest, 126 uA peak in branch A during the step. CI: slew ratio
+       1.24 at ss_cold against 2.14 at tt; settling at ss_cold open (N3).
    * - DR-2
      - The boost raises only the rising side's source, so common-mode current flows into the Miller
        capacitors and the first-stage common mode moves by about 0.17 V.
      - serious
      - A third class-AB output boosts the tail (two tail halves coupled from the NMOS-side branch outputs).
      - settle_fast prints xcm_dev_mv at every corner
-     - tt: 41 mV. Other corners: see CI.
+     - CI: 33 to 54 mV over the corners and modes.
    * - DR-3
      - A held phase leaves top plates, coupled gates and CMFB control nodes on capacitors only, and a plain
        operating point places them by gmin.
@@ -42,7 +43,9 @@ Results name their run. "tt" results come from ``signoff sim`` of the schematic 
        high-impedance node to its transient voltage through 1 GH for the AC analysis. 1 Tohm holds were
        tried first and failed (design notes).
      - gain, loop_fast and loop_slow print op_gap_mv (unpinned nodes against the transient) and pin_na
-     - tt: op_gap_mv at most 0.004, pin current at most 0.4 nA
+     - CI: under 0.004 mV and 1.6 nA in every state, except the amplification state at ff_cold (fast,
+       154 mV) and the auto-zero state at ss_cold (slow, 142 mV), where the bench refuses the figures;
+       open
    * - DR-4
      - A transmission gate at 0.9 V with 1.62 V of drive at ss_cold has both halves near or below
        threshold, which puts a pole beside the auto-zero crossover.
@@ -69,32 +72,32 @@ Results name their run. "tt" results come from ``signoff sim`` of the schematic 
      - The generator registers SPEED and changes MODE only at tick 0 (not built). The startup bench changes
        MODE at tick 0 and prints the recovery time.
      - logic bench (pending); startup prints t_mode_us
-     - tt: 3.95 us to valid samples after fast to slow, 2.19 us after slow to fast
+     - CI: 0.95 us to valid samples after fast to slow and 0.39 us after slow to fast at tt, 4.95 us at ss_cold
    * - DR-8
      - Restore switches opening with P1E leave charge on the coupled gates that auto-zero never stores.
      - serious
      - PR opens two ticks before P1E, so the op-amp stores that error.
      - offset, 20 samples at every corner; pm_az rows
-     - tt: see CI
+     - CI: at most 0.285 mV at tt, ss_hot and ff_cold; 6.24 mV at ss_cold (N3)
    * - DR-9
      - A two-pole loop at 55 to 58 degrees needs 10.5 to 11.7 time constants, not 6.9.
      - serious
      - The amplification phase is designed for 75 degrees or more.
      - settle rows and pm_amp rows at every corner
-     - tt: pm_amp 81 degrees in both modes
+     - tt: pm_amp 88 degrees in both modes; settle_fast 52.1 ns, settle_slow 262 ns
    * - DR-10
      - At ss_cold the tail sits about 50 mV above its Vdsat.
      - serious
      - Wide input pair at 0.5 uA/um and a tail at 1 uA/um. No isolated well.
      - gain prints tail_margin_mv at every corner
-     - tt: about 190 mV. ss_cold: see CI.
+     - CI: 125 mV at ss_cold, 185 to 190 mV elsewhere
    * - DR-11
      - Holding the nested bias at zero to disable the block also starves the references, so the slew ratio
        reads as a false pass.
      - minor
      - The disabled run holds PR high, which clamps the coupled gates while the bias runs.
      - slew prints idd_boost_ua and idd_plain_ua
-     - tt: 389 uA and 406 uA
+     - tt: 390 uA and 407 uA
    * - DR-12
      - Flip-flops and clock tree at 100 MHz draw about 63 uA, not 40.
      - minor
@@ -112,7 +115,7 @@ Results name their run. "tt" results come from ``signoff sim`` of the schematic 
      - minor
      - Offset and PSRR run on goaz_stage.
      - CI wall time
-     - see CI
+     - 27 min for signoff run on 8 cores
    * - R2-1
      - From 0 V the auto-zero connection has a stable dead state: inputs and outputs at ground, pair off,
        X at VDD.
@@ -125,7 +128,7 @@ Results name their run. "tt" results come from ``signoff sim`` of the schematic 
    * - R2-2
      - The settling rows require the extracted core, but their benches simulate the schematic.
      - serious
-     - Held for the plan. Once the core is drawn, goaz_ota gets ``layout`` in signoff/goaz.toml and every
+     - Held. Once the core is drawn, goaz_ota gets ``layout`` in signoff/goaz.toml and every
        bench of that configuration, the settling decks included, simulates the extracted netlist, and a
        failed extraction fails them. Until then the layout stands in signoff/pending.
      - settle_fast, settle_slow
@@ -137,7 +140,7 @@ Results name their run. "tt" results come from ``signoff sim`` of the schematic 
      - Held: PR closed gives the lower margin at tt. The loop decks hold the auto-zero phase with PR closed
        (azc) and open (azo) and report the lower margin.
      - loop_fast, loop_slow
-     - tt: see CI
+     - tt: fast 57.7 deg (PR closed) against 60.4 deg (open), slow 51.5 against 63.4 deg
    * - R2-4
      - No strobe leaves goaz, so a user capturing from READY can sample at tick 0.
      - serious
@@ -152,7 +155,7 @@ Results name their run. "tt" results come from ``signoff sim`` of the schematic 
      - The first stage drives the second-stage NMOS. The nested block and the link capacitors drive the
        second-stage PMOS.
      - gain and settle_fast at ss_cold
-     - tt met; corners: see CI
+     - CI: DC gain 99.4 dB or more at every corner; fast settling met except at ss_cold (N3)
    * - N2
      - A complementary class-AB input pair needs VGS + VSG of about 1.9 V between its gates at ss_cold.
      - serious

@@ -4,7 +4,7 @@ Each note is a failure met while building the first cut, with its cause and the 
 
 ## PMOS threshold moved the second-stage input to the NMOS
 
-The plan drove the second-stage PMOS from the first-stage output. On this kit pfet_01v8 needs VSG = 1.08 V at 1 uA/um and L = 0.5 um at tt and 1.2 V at ss, -40 C (hand DC sweeps of single devices). At 1.62 V that leaves the first-stage output near 0.4 V, below what the telescopic NMOS branch needs with its input at 0.9 V.
+The first architecture drove the second-stage PMOS from the first-stage output. On this kit pfet_01v8 needs VSG = 1.08 V at 1 uA/um and L = 0.5 um at tt and 1.2 V at ss, -40 C (hand DC sweeps of single devices). At 1.62 V that leaves the first-stage output near 0.4 V, below what the telescopic NMOS branch needs with its input at 0.9 V.
 
 - Fix: the first-stage outputs X1 and X2 drive the second-stage NMOS, whose VGS (0.63 to 0.71 V over the corners) sets the first-stage output level. The PMOS of the inverter is the device that the nested block and the link capacitor drive.
 
