@@ -3,7 +3,8 @@ Design review
 
 The architecture of goaz was reviewed before design work by reviewers who had no part in it, working concrete
 cases by hand. A second review of the architecture and the specification followed (R2 rows). Findings made
-while building the first cut, which change the architecture, are rows N1 to N3. Each row gives the
+while building the first cut, which change the architecture, are rows N1 to N3. A reviewer with no part in
+the design then worked cases by hand through the changed architecture and the benches as built (M rows). Each row gives the
 failing case, its severity, the fix or the reason for none, the run that covers it and the result so far.
 Results name their run. "tt" results come from ``signoff sim`` of the schematic at the typical corner,
 "CI" results from ``signoff run signoff/goaz.toml``. Where the covering part is not built the result is
@@ -40,7 +41,7 @@ Results name their run. "tt" results come from ``signoff sim`` of the schematic 
        operating point places them by gmin.
      - serious
      - The loop and gain decks run a clocked transient into a held phase, then pin every capacitor-only and
-       high-impedance node to its transient voltage through 1 GH for the AC analysis. 1 Tohm holds were
+       high-impedance node to its transient voltage through 1 TH for the AC analysis. 1 Tohm holds were
        tried first and failed (design notes).
      - gain, loop_fast and loop_slow print op_gap_mv (unpinned nodes against the transient) and pin_na
      - CI: under 0.004 mV and 1.6 nA in every state, except the amplification state at ff_cold (fast,
@@ -90,7 +91,8 @@ Results name their run. "tt" results come from ``signoff sim`` of the schematic 
      - serious
      - Wide input pair at 0.5 uA/um and a tail at 1 uA/um. No isolated well.
      - gain prints tail_margin_mv at every corner
-     - CI: 125 mV at ss_cold, 185 to 190 mV elsewhere
+     - gain at all corners: 125 mV at ss_cold in fast mode, 88 mV in slow mode, 185 to 265 mV elsewhere;
+       open for slow mode (M3)
    * - DR-11
      - Holding the nested bias at zero to disable the block also starves the references, so the slew ratio
        reads as a false pass.
@@ -155,7 +157,8 @@ Results name their run. "tt" results come from ``signoff sim`` of the schematic 
      - The first stage drives the second-stage NMOS. The nested block and the link capacitors drive the
        second-stage PMOS.
      - gain and settle_fast at ss_cold
-     - CI: DC gain 99.4 dB or more at every corner; fast settling met except at ss_cold (N3)
+     - gain: 77.6 dB or more in fast mode at every corner, slow mode missed at ss_cold and ss_hot (M3);
+       fast settling met except at ss_cold (N3)
    * - N2
      - A complementary class-AB input pair needs VGS + VSG of about 1.9 V between its gates at ss_cold.
      - serious
@@ -168,4 +171,59 @@ Results name their run. "tt" results come from ``signoff sim`` of the schematic 
      - serious
      - Constant-VGS (bootstrapped) drive for the mid-rail switches. Not built.
      - tgate_ron at ss_cold; rows at ss_cold
+     - open, pending
+   * - M1
+     - The gain deck read its AC point at 10 Hz with 1 GH pins, which act like -253 fF there and resonate
+       with the coupled gates, so the nested path was scaled about -30 and the gain read 106 dB against
+       95 dB from the loop data.
+     - serious
+     - Fixed: pins of 1 TH and the AC point at 100 Hz (-0.0025 fF a pin).
+     - gain, against T0/beta of loop_fast
+     - tt: 98.0 dB fast, 86.8 dB slow
+   * - M2
+     - A refused operating point dropped its level, so the gain row could pass on the levels that remain,
+       and slow mode was not run.
+     - serious
+     - Fixed: a refused level prints dc_gain_db = nan, which fails the row, and the deck runs both modes.
+     - gain at every corner
+     - slow mode 28.6 dB at ss_cold and 69.3 dB at ss_hot, now shown and pending
+   * - M3
+     - In slow mode at ss_hot the NMOS cascode and input pair share about 0.17 V in weak inversion, where
+       they need 0.25 V (hand estimate), which would explain the missed slow settling there.
+     - serious
+     - Not fixed. Suggested: keep the devices that set X at fast-mode density in slow mode, and bias NB from
+       a replica that tracks X minus the tail.
+     - settle_slow and gain at ss_hot with the cascode VDS - VDSAT printed
+     - open, pending
+   * - M4
+     - With the nested path live the core amplifies the top-plate common mode, so the output common mode
+       follows the input common mode at about 1.5 times (CM loop gain 38.6 dB live against 19.0 dB clamped,
+       loop_fast at tt). An input common mode about 0.25 V low may reach the dead state (hand estimate),
+       and nothing detects it.
+     - serious
+     - Not fixed. Suggested: a detector that asserts PRE for a sample when X ends a P2 near VDD, a stated
+       input common-mode range, and a nested path without common-mode gain.
+     - function with the input common mode moved; startup with inputs ramped after PRE
+     - open, pending
+   * - M5
+     - The fast-mode input pair holds about 99 mV of VDS at tt (settle_fast operating point), near the edge
+       of saturation, and no bench prints it.
+     - minor
+     - Not fixed. Raise NB in fast mode and print VDS - VDSAT of the pair and the cascode.
+     - gain at ff_cold
+     - open, pending
+   * - M6
+     - The feedback factor in P2 is 0.356, not 0.45, because each core input also carries two level-shift
+       capacitors.
+     - minor
+     - Not fixed. Carry 0.36 in the settling budget or resize the level shifts.
+     - loop_fast at ss_hot
+     - open, pending
+   * - M7
+     - The operating-point check watches AOP and AON, which equal the pinned outputs, judges no pin current,
+       and does not tell a held state that oscillates from a slow one.
+     - minor
+     - Not fixed. Print the peak-to-peak of every watched node over the end of each hold and judge the pin
+       current.
+     - loop_fast at ff_cold
      - open, pending

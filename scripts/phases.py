@@ -33,6 +33,10 @@ MULTI = {
         "azo": [("reset", FAST, 1, 0)] * 2 + [("run", FAST, 1, 0)] * 4 + [("freeze", FAST, 1, (7, 1e-6))],
         "amp": [("reset", FAST, 1, 0)] * 2 + [("run", FAST, 1, 0)] * 4 + [("freeze", FAST, 1, (15, 1e-6))],
     },
+    "gain_hold": {
+        "fast": [("reset", FAST, 1, 0)] * 2 + [("run", FAST, 1, 0)] * 4 + [("freeze", FAST, 1, (15, 1e-6))],
+        "slow": [("reset", SLOW, 0, 0)] * 2 + [("run", SLOW, 0, 0)] * 4 + [("freeze", SLOW, 0, (15, 4e-6))],
+    },
     "hold_slow": {
         "azc": [("reset", SLOW, 0, 0)] * 2 + [("run", SLOW, 0, 0)] * 4 + [("freeze", SLOW, 0, (3, 4e-6))],
         "azo": [("reset", SLOW, 0, 0)] * 2 + [("run", SLOW, 0, 0)] * 4 + [("freeze", SLOW, 0, (7, 4e-6))],
@@ -138,6 +142,7 @@ def write_multi(name, schedules, folder):
             node = top
         lines.append(f"r{signal} {signal}_source {signal} {SOURCE_OHMS}")
     lines.append(f".param t_end={end:.10g}")
+    lines.append(".param " + " ".join(f"t_end_{key}={stop:.10g}" for key, (_, stop) in runs.items()))
     (folder / f"{name}.inc").write_text("\n".join(lines) + "\n")
 
 

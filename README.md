@@ -70,7 +70,7 @@ power rows leave out the logic.
 | Start-up to valid samples | at most 5 us | 3.90 us | 4.90 us (ss_hot) | met |
 | Settling to 0.1%, fast mode | at most 80 ns | 52.1 ns | not settled (ss_cold) | missed at ss_cold |
 | Settling to 0.1%, slow mode | at most 400 ns | 262 ns | not settled (ss_cold, ss_hot) | missed |
-| Op-amp DC gain, 1 V output range | at least 72 dB | 106.3 dB | 99.4 dB (ss_hot) | met |
+| Op-amp DC gain, 1 V output range | at least 72 dB | 98.0 dB fast, 86.8 dB slow | 28.6 dB (ss_cold, slow) | missed in slow mode at ss_cold and ss_hot |
 | Phase margin, amplification, fast | at least 55 deg | 88.3 deg | no figure (ff_cold) | open |
 | Phase margin, auto-zero, fast | at least 45 deg | 57.7 deg | 32.0 deg (ss_cold) | missed at ss_cold |
 | Phase margin, common mode, fast | at least 45 deg | 60.0 deg | no figure (ff_cold) | open |

@@ -25,7 +25,7 @@ From `signoff run signoff/goaz.toml`, schematic, tt (1.8 V, 27 C). The other cor
 | Settling to 0.1%, 1 V differential step, fast mode | 52.1 ns | 80 ns |
 | Settling to 0.01%, fast mode | 70.3 ns | 80 ns (stretch) |
 | Settling to 0.1%, slow mode | 262 ns | 400 ns |
-| Op-amp DC gain, outputs at -0.5, 0 and +0.5 V | 106.3 dB | 72 dB |
+| Op-amp DC gain, outputs at -0.5, 0 and +0.5 V, fast / slow | 98.0 / 86.8 dB | 72 dB |
 | Phase margin, amplification / auto-zero / common mode, fast | 88.3 / 57.7 / 60.0 deg | 55 / 45 / 45 deg |
 | Phase margin, amplification / auto-zero / common mode, slow | 88.0 / 51.5 / 63.8 deg | 55 / 45 / 45 deg |
 | Offset after auto-zero, worst of 20 samples | 0.237 mV | 1 mV |

@@ -38,7 +38,13 @@ During bench development the gain deck applied an input at -0.125 V. In the next
 
 Holding the capacitor-only nodes through 1 Tohm gave operating points up to 1.18 V away from the transient, with the core dead, because every junction carries gmin of 1e-12 S and pulls harder than the hold. Resistive holds with resistors beside the capacitors closed the loops at DC, but the solver still found the dead state in the auto-zero phase, where it is a true DC solution, and a snapshot taken in the middle of a phase was not an equilibrium at all (loop_fast, tt).
 
-- Fix: the loop and gain decks stop the clock in the phase under test for 1 us (4 us in slow mode), so the circuit settles there, and then pin every capacitor-only and high-impedance node to its transient voltage through 1 GH. The pins are shorts at DC and open above 10 Hz. The unpinned nodes come back within 4 uV of the transient and the pins carry less than 1 nA (gain, loop_fast and loop_slow at tt).
+- Fix: the loop and gain decks stop the clock in the phase under test for 1 us (4 us in slow mode), so the circuit settles there, and then pin every capacitor-only and high-impedance node to its transient voltage through 1 GH (now 1 TH, see below). The pins are shorts at DC. The unpinned nodes come back within 4 uV of the transient and the pins carry less than 1 nA (gain, loop_fast and loop_slow at tt).
+
+## The gain read high through the pins
+
+The gain deck read its AC point at 10 Hz with 1 GH pins. At 10 Hz a 1 GH pin acts like -253 fF, which is the size of the coupled gates, so it resonated with them and scaled the nested path. The deck reported 106 dB where the loop data give 95 dB (hand check of gain against loop_fast, tt).
+
+- Fix: pins of 1 TH and the AC point at 100 Hz, where a pin is -0.0025 fF. A refused operating point now prints a failing figure, and the deck runs both modes. The gain reads 98.0 dB in fast mode and 86.8 dB in slow mode (gain, tt).
 
 ## Slow mode put the input pair in triode
 
