@@ -23,8 +23,9 @@ XMC6 PC2 GP1R VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 
 
 * CASCODE BIAS
 XMB1 VBNC VBNC NB VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ replica of the NMOS cascode, fed by IBNC
-* The triode devices below NB set the input-pair drains near 0.45 V. IBNC drops five times in slow mode,
-* so the fast-mode branch is switched out there. NB drops to about 0.4 V, which suits the lower X of slow mode.
+* The triode devices below NB set the input-pair drains. IBNC drops five times in slow mode, so the
+* fast-mode branch is switched out there. The drains sit near 0.35 V in fast mode at tt (settle_fast),
+* which leaves the input pair only about 0.1 V of VDS.
 XMB2 NB VBNC NBS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series, about four times the resistance of all three
 XMB4 NBS VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=11 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ split because 20 um is the longest model bin
 XMB3 NBF VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=11 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ with XMB2 and XMB4, the fast-mode resistance
