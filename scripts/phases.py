@@ -18,7 +18,6 @@ SCHEDULES = {
     "run_fast": [("reset", FAST, 1, 0)] * 2 + [("run", FAST, 1, 0)] * 6,
     "function_fast": [("reset", FAST, 1, 0)] * 2 + [("run", FAST, 1, 0)] * 10,
     "power": [("reset", FAST, 1, 0)] * 2 + [("run", FAST, 1, 0)] * 6 + [("run", SLOW, 0, 0)] * 4,
-    "run_slow": [("reset", SLOW, 0, 0)] * 2 + [("run", SLOW, 0, 0)] * 6,
 }
 
 # Benches that run several schedules from one deck: each phase is the sum of one source per

@@ -58,9 +58,9 @@ CLK, RST_N and SPEED is not built yet, so every bench clocks goaz_stage directly
 
 ## Results
 
-All figures below come from `signoff run signoff/goaz.toml` on the schematic of every block (no layout
-is drawn yet), at the corners tt, ss_cold, ss_hot and ff_cold, with 20 fixed-seed mismatch samples for
-offset and PSRR. The phase generator is not built, so the benches clock goaz_stage from the bench and the
+All figures below come from `signoff run signoff/goaz.toml` in the CI run (`.ci/run` on a clean clone
+of commit e446b20, 2026-12-25), on the schematic of every block (no layout is drawn yet), at the corners
+tt, ss_cold, ss_hot and ff_cold, with 20 fixed-seed mismatch samples for offset and PSRR. The phase generator is not built, so the benches clock goaz_stage from the bench and the
 power rows leave out the logic.
 
 | Row | Limit | tt | Worst corner | Status |

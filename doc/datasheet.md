@@ -17,7 +17,8 @@ drawn yet. Each names its run.
 
 ## Results at the typical corner
 
-From `signoff run signoff/goaz.toml`, schematic, tt (1.8 V, 27 C). The other corners are in the README.
+From `signoff run signoff/goaz.toml` in the CI run (`.ci/run` on a clean clone of commit e446b20,
+2026-12-25), schematic, tt (1.8 V, 27 C). The other corners are in the README.
 
 | Figure | Value | Limit |
 |---|---|---|
