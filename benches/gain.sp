@@ -21,12 +21,6 @@ rinn inn_source inn 100
 xdut vdd 0 inp inn outp outn vcm iref p1 p1e p2 pr pre mode aop aon goaz_stage
 
 .control
-set pinned = ( outp outn xdut.x1 xdut.x2 xdut.tp xdut.tn xdut.cmo xdut.cmt xdut.xota.gp1l xdut.xota.gp1r xdut.xota.gpcl xdut.xota.gpcr xdut.xota.gp2l xdut.xota.gp2r xdut.xota.gta xdut.xota.gtb xdut.xota.xnest.gna xdut.xota.xnest.gnb xdut.xota.xnest.gpa xdut.xota.xnest.gpb )
-set watched = ( aop aon xdut.xota.tail xdut.xota.d1 xdut.xota.d2 xdut.xota.pc1 xdut.xota.pc2 xdut.xota.xnest.dpa xdut.xota.xnest.dpb xdut.xota.xnest.dna xdut.xota.xnest.dnb )
-set phases = ( p1 p1e p2 pr pre mode )
-set phase_nodes = ( p1_source p1e_source p2_source pr_source pre_source mode_source )
-set phase_start = ( 0 0 0 $&supply_level $&supply_level $&supply_level )
-
 * Both modes, and differential inputs for held outputs of -0.5, 0 and +0.5 V.
 foreach fast 1 0
   if $fast
@@ -49,61 +43,7 @@ foreach fast 1 0
     * The fifth sample stops at tick 15 and P2 stays closed for 1 us (4 us in slow mode).
     reset
     tran 0.1n $stop_time
-    * PIN THE LAST TRANSIENT STATE
-    let last = length(time) - 1
-    let i = 1
-    while i <= $#pinned
-      set node = $pinned[$&i]
-      let level_now = v($node)[last]
-      alterparam pin$&i=$&level_now
-      let i = i + 1
-    end
-    let i = 1
-    while i <= $#phases
-      set phase = $phases[$&i]
-      set node = $phase_nodes[$&i]
-      let level_now = v($node)[last]
-      alterparam dc_$phase=$&level_now
-      let i = i + 1
-    end
-    let watched_tran = vector($#watched)
-    let i = 1
-    while i <= $#watched
-      set node = $watched[$&i]
-      let watched_tran[i-1] = v($node)[last]
-      let i = i + 1
-    end
-    set tran_plot = $curplot
-    alterparam r_pin=1
-    reset
-
-    * OPERATING POINT AGAINST THE TRANSIENT
-    * Nodes that are not pinned must come back to their transient voltages, and the pins must carry
-    * almost no current, or the held state was not settled.
-    op
-    let watched_then = {$tran_plot}.watched_tran
-    let gap = 0
-    let i = 1
-    while i <= $#watched
-      set node = $watched[$&i]
-      let d = abs(v($node) - watched_then[i-1])
-      let gap = (d gt gap)*d + (d le gap)*gap
-      let i = i + 1
-    end
-    let op_gap_mv = 1000*gap
-    echo "op_gap_mv = $&op_gap_mv"
-    let gap_ok = op_gap_mv le 1
-    set gap_ok = $&gap_ok
-    set gap_mv = $&op_gap_mv
-    let pin_max = 0
-    let i = 1
-    while i <= $#pinned
-      let d = abs(i(lpin$&i))
-      let pin_max = (d gt pin_max)*d + (d le pin_max)*pin_max
-      let i = i + 1
-    end
-    let pin_na = 1e9*pin_max
-    echo "pin_na = $&pin_na"
+.include hold_pin.inc
 
     let tail_margin_mv = 1000*(@m.xdut.xota.xmt.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xota.xmt.msky130_fd_pr__nfet_01v8[vdsat])
     echo "tail_margin_mv = $&tail_margin_mv"
@@ -121,15 +61,7 @@ foreach fast 1 0
       echo "dc_gain_db = nan"
     end
 
-    * BACK TO THE CLOCKED CIRCUIT
-    alterparam r_pin=1e15
-    let i = 1
-    while i <= $#phases
-      set phase = $phases[$&i]
-      alterparam dc_$phase=$phase_start[$&i]
-      let i = i + 1
-    end
-    reset
+.include hold_release.inc
   end
 end
 .endc

@@ -20,137 +20,8 @@ rinn inn_source inn 100
 xdut vdd 0 inp inn outp outn vcm iref p1 p1e p2 pr pre mode aop aon goaz_stage
 
 .control
-set wr_singlescale
-set wr_vecnames
-set pinned = ( outp outn xdut.x1 xdut.x2 xdut.tp xdut.tn xdut.cmo xdut.cmt xdut.xota.gp1l xdut.xota.gp1r xdut.xota.gpcl xdut.xota.gpcr xdut.xota.gp2l xdut.xota.gp2r xdut.xota.gta xdut.xota.gtb xdut.xota.xnest.gna xdut.xota.xnest.gnb xdut.xota.xnest.gpa xdut.xota.xnest.gpb )
-set watched = ( aop aon xdut.xota.tail xdut.xota.d1 xdut.xota.d2 xdut.xota.pc1 xdut.xota.pc2 xdut.xota.xnest.dpa xdut.xota.xnest.dpb xdut.xota.xnest.dna xdut.xota.xnest.dnb )
-set phases = ( p1 p1e p2 pr pre mode )
-set phase_nodes = ( p1_source p1e_source p2_source pr_source pre_source mode_source )
 set phase_start = ( 0 0 0 $&supply_level $&supply_level $&supply_level )
-
-* HELD STATES
-* The fifth sample stops and every phase holds, at tick 3 (azc, auto-zero with PR closed), tick 7
-* (azo, auto-zero with the nested path live) or tick 15 (amp, amplification), so the circuit settles there.
-set states = ( azc azo amp )
-let k = 1
-while k <= $#states
-  set state = $states[$&k]
-  foreach other $states
-    alterparam sel_$other=0
-  end
-  alterparam sel_$state=1
-  reset
-  tran 0.1n $&t_end
-  * PIN THE LAST TRANSIENT STATE
-  let last = length(time) - 1
-  let i = 1
-  while i <= $#pinned
-    set node = $pinned[$&i]
-    let level_now = v($node)[last]
-    alterparam pin$&i=$&level_now
-    let i = i + 1
-  end
-  let i = 1
-  while i <= $#phases
-    set phase = $phases[$&i]
-    set node = $phase_nodes[$&i]
-    let level_now = v($node)[last]
-    alterparam dc_$phase=$&level_now
-    let i = i + 1
-  end
-  let watched_tran = vector($#watched)
-  let i = 1
-  while i <= $#watched
-    set node = $watched[$&i]
-    let watched_tran[i-1] = v($node)[last]
-    let i = i + 1
-  end
-  set tran_plot = $curplot
-  alterparam r_pin=1
-  reset
-
-  * OPERATING POINT AGAINST THE TRANSIENT
-  * Nodes that are not pinned must come back to their transient voltages, and the pins must carry
-  * almost no current, or the held state was not settled.
-  op
-  let watched_then = {$tran_plot}.watched_tran
-  let gap = 0
-  let i = 1
-  while i <= $#watched
-    set node = $watched[$&i]
-    let d = abs(v($node) - watched_then[i-1])
-    let gap = (d gt gap)*d + (d le gap)*gap
-    let i = i + 1
-  end
-  let op_gap_mv = 1000*gap
-  echo "op_gap_mv = $&op_gap_mv"
-  let gap_ok = op_gap_mv le 1
-  set gap_ok = $&gap_ok
-  set gap_mv = $&op_gap_mv
-  let pin_max = 0
-  let i = 1
-  while i <= $#pinned
-    let d = abs(i(lpin$&i))
-    let pin_max = (d gt pin_max)*d + (d le pin_max)*pin_max
-    let i = i + 1
-  end
-  let pin_na = 1e9*pin_max
-  echo "pin_na = $&pin_na"
-
-  * DIFFERENTIAL LOOP
-  alter vinjp ac = 0.5
-  alter vinjn ac = -0.5
-  ac dec 20 10k 3g
-  let tv = -(v(aop)-v(aon))/(v(outp)-v(outn))
-  set voltage_plot = $curplot
-  alter vinjp ac = 0
-  alter vinjn ac = 0
-  alter iinjp ac = 0.5
-  alter iinjn ac = -0.5
-  ac dec 20 10k 3g
-  let ir = i(vinjp)-i(vinjn)
-  let ti = ir/(1-ir)
-  let tv = {$voltage_plot}.tv
-  * A held state whose operating point is not the transient's gives no loop data.
-  if $gap_ok
-    wrdata loop_{$state}_dm.dat tv ti
-  else
-    echo "note: operating point of $state is $gap_mv mV from the transient, no dm loop data"
-  end
-
-  * COMMON-MODE LOOP
-  alter iinjp ac = 0
-  alter iinjn ac = 0
-  alter vinjp ac = 0.5
-  alter vinjn ac = 0.5
-  ac dec 20 10k 3g
-  let tv = -(v(aop)+v(aon))/(v(outp)+v(outn))
-  set voltage_plot = $curplot
-  alter vinjp ac = 0
-  alter vinjn ac = 0
-  alter iinjp ac = 0.5
-  alter iinjn ac = 0.5
-  ac dec 20 10k 3g
-  let ir = i(vinjp)+i(vinjn)
-  let ti = ir/(1-ir)
-  let tv = {$voltage_plot}.tv
-  * A held state whose operating point is not the transient's gives no loop data.
-  if $gap_ok
-    wrdata loop_{$state}_cm.dat tv ti
-  else
-    echo "note: operating point of $state is $gap_mv mV from the transient, no cm loop data"
-  end
-
-  * BACK TO THE CLOCKED CIRCUIT
-  alterparam r_pin=1e15
-  let i = 1
-  while i <= $#phases
-    set phase = $phases[$&i]
-    alterparam dc_$phase=$phase_start[$&i]
-    let i = i + 1
-  end
-  reset
-  let k = k + 1
-end
+set ac_stop = 3g
+.include loop.inc
 .endc
 .end
