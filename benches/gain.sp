@@ -18,7 +18,7 @@ rinp inp_source inp 100
 vinn inn_source 0 dc {vcm-vin/2}
 rinn inn_source inn 100
 
-xdut vdd 0 inp inn outp outn vcm iref p1 p1e p2 pr pre mode aop aon goaz_stage
+xdut vdd 0 inp inn outp outn vcm iref p1 p1e p2 p1b p2b pr pre mode aop aon cmt cmt goaz_stage
 
 .control
 * Both modes, and differential inputs for held outputs of -0.5, 0 and +0.5 V.
@@ -34,7 +34,7 @@ foreach fast 1 0
     set mode_level = 0
     set stop_time = $&t_end_slow
   end
-  set phase_start = ( 0 0 0 $&supply_level $&supply_level $mode_level )
+  set phase_start = ( 0 0 0 0 0 $&supply_level $&supply_level $mode_level )
   alterparam dc_mode=$mode_level
   foreach level -0.25 0 0.25
     alterparam vin=$level

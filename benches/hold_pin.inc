@@ -5,10 +5,10 @@
 * Needs: holds.inc in the netlist. Leaves: gap_ok (1 when the operating point is within 1 mV of the
 * transient at every watched node), gap_mv, and the pins closed (r_pin = 1).
 * pinned lists the nodes of vpin1 to vpin20 of holds.inc, in that order.
-set pinned = ( outp outn xdut.x1 xdut.x2 xdut.tp xdut.tn xdut.cmo xdut.cmt xdut.xota.gp1l xdut.xota.gp1r xdut.xota.gpcl xdut.xota.gpcr xdut.xota.gp2l xdut.xota.gp2r xdut.xota.gta xdut.xota.gtb xdut.xota.xnest.gna xdut.xota.xnest.gnb xdut.xota.xnest.gpa xdut.xota.xnest.gpb )
-set watched = ( aop aon xdut.xota.tail xdut.xota.d1 xdut.xota.d2 xdut.xota.pc1 xdut.xota.pc2 xdut.xota.xnest.dpa xdut.xota.xnest.dpb xdut.xota.xnest.dna xdut.xota.xnest.dnb )
-set phases = ( p1 p1e p2 pr pre mode )
-set phase_nodes = ( p1_source p1e_source p2_source pr_source pre_source mode_source )
+set pinned = ( outp outn xdut.x1 xdut.x2 xdut.tp xdut.tn xdut.cmo cmt xdut.xota.gp1l xdut.xota.gp1r xdut.xota.gpcl xdut.xota.gpcr xdut.xota.gp2l xdut.xota.gp2r xdut.xota.gta xdut.xota.gtb xdut.xota.gna xdut.xota.gnb xdut.xota.gpa xdut.xota.gpb )
+set watched = ( aop aon xdut.xota.tail xdut.xota.d1 xdut.xota.d2 xdut.xota.pc1a xdut.xota.pc2a xdut.xota.xnest.dpa xdut.xota.xnest.dpb xdut.xota.xnest.dna xdut.xota.xnest.dnb )
+set phases = ( p1 p1e p2 p1b p2b pr pre mode )
+set phase_nodes = ( p1_source p1e_source p2_source p1b_source p2b_source pr_source pre_source mode_source )
 
 * PIN THE LAST TRANSIENT STATE
 let last = length(time) - 1

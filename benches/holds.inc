@@ -28,7 +28,7 @@ lpin7 pin_source7 pin_coil7 1t
 rpin7 pin_coil7 xdut.cmo {r_pin}
 vpin8 pin_source8 0 dc {pin8}
 lpin8 pin_source8 pin_coil8 1t
-rpin8 pin_coil8 xdut.cmt {r_pin}
+rpin8 pin_coil8 cmt {r_pin}
 vpin9 pin_source9 0 dc {pin9}
 lpin9 pin_source9 pin_coil9 1t
 rpin9 pin_coil9 xdut.xota.gp1l {r_pin}
@@ -55,16 +55,16 @@ lpin16 pin_source16 pin_coil16 1t
 rpin16 pin_coil16 xdut.xota.gtb {r_pin}
 vpin17 pin_source17 0 dc {pin17}
 lpin17 pin_source17 pin_coil17 1t
-rpin17 pin_coil17 xdut.xota.xnest.gna {r_pin}
+rpin17 pin_coil17 xdut.xota.gna {r_pin}
 vpin18 pin_source18 0 dc {pin18}
 lpin18 pin_source18 pin_coil18 1t
-rpin18 pin_coil18 xdut.xota.xnest.gnb {r_pin}
+rpin18 pin_coil18 xdut.xota.gnb {r_pin}
 vpin19 pin_source19 0 dc {pin19}
 lpin19 pin_source19 pin_coil19 1t
-rpin19 pin_coil19 xdut.xota.xnest.gpa {r_pin}
+rpin19 pin_coil19 xdut.xota.gpa {r_pin}
 vpin20 pin_source20 0 dc {pin20}
 lpin20 pin_source20 pin_coil20 1t
-rpin20 pin_coil20 xdut.xota.xnest.gpb {r_pin}
+rpin20 pin_coil20 xdut.xota.gpb {r_pin}
 
 * LOOP BREAK
 * The stage's AOP and AON (core outputs) reach OUTP and OUTN only through these sources.

@@ -16,7 +16,7 @@ rinp inp_source inp 100
 vinn inn_source 0 dc {vcm-vin/2}
 rinn inn_source inn 100
 
-xdut vdd 0 inp inn outp outn vcm iref p1 p1e p2 pr pre mode outp outn goaz_stage
+xdut vdd 0 inp inn outp outn vcm iref p1 p1e p2 p1b p2b pr pre mode outp outn cmt cmt goaz_stage
 
 .control
 set wr_singlescale

@@ -5,7 +5,7 @@ import argparse
 from pathlib import Path
 
 EDGE = 0.2e-9
-SIGNALS = ("p1", "p1e", "p2", "pr", "pre", "mode")
+SIGNALS = ("p1", "p1e", "p2", "p1b", "p2b", "pr", "pre", "mode")
 SOURCE_OHMS = 100
 FAST, SLOW = 10e-9, 50e-9
 
@@ -52,11 +52,12 @@ def levels(schedule):
     changes, now = [], 0.0
     for kind, tick, mode, extra in schedule:
         if kind == "reset":
-            changes.append((now, {"pre": 1, "pr": 1, "p1": 0, "p1e": 0, "p2": 0, "mode": mode}))
+            changes.append((now, {"pre": 1, "pr": 1, "p1": 0, "p1e": 0, "p2": 0, "p1b": 0, "p2b": 0, "mode": mode}))
             now += 20 * tick
             continue
-        sample = [(0, {"pre": 0, "pr": 1, "p1": 1, "p1e": 1, "p2": 0, "mode": mode}),
-                  (6, {"pr": 0}), (8, {"p1e": 0}), (9, {"p1": 0}), (10, {"p2": 1})]
+        sample = [(0, {"pre": 0, "pr": 1, "p1": 1, "p1e": 1, "p2": 0, "p1b": 0, "p2b": 0, "mode": mode}),
+                  (1, {"p1b": 1}), (6, {"pr": 0}), (8, {"p1e": 0}), (9, {"p1": 0, "p1b": 0}),
+                  (10, {"p2": 1}), (11, {"p2b": 1})]
         if kind == "freeze":
             stop, hold = extra
             changes += [(now + at * tick, update) for at, update in sample if at < stop]
@@ -64,7 +65,7 @@ def levels(schedule):
             continue
         changes += [(now + at * tick, update) for at, update in sample]
         end = now + (10 * tick + extra if kind == "long" else 19 * tick)
-        changes.append((end, {"p2": 0}))
+        changes.append((end, {"p2": 0, "p2b": 0}))
         now = end + tick
     return changes, now
 

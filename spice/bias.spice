@@ -1,55 +1,34 @@
-.subckt goaz_bias VDD VSS IREF MODE MODEB VBN VBP VBPC IBNC
+.subckt goaz_bias VDD VSS IREF MODET MODEC VBN VBP VBPC VBX VBNC TR
+* Every level is a diode at the density and finger width of the devices it sets, so the levels are the
+* same in both modes. Only the follower current of the cascode bias falls with MODE, as the pair's does.
 
 * REFERENCE DIODE AND VBN
-XRL IREF VBN VSS sky130_fd_pr__res_high_po w=1 l=2 $ 1 kohm strap from the IREF line to the reservoir, no DC current
-XMR0 IREF VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 um carries IREF at J = 1 uA/um
-XMR1 IREF VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMR2 refslow VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ slow mode adds 40 um for J = 0.2 uA/um
-XMR3 refslow VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMR4 refslow VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMR5 refslow VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMR6 refslow VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMR7 refslow VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMR8 refslow VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMR9 refslow VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMS0N refslow MODEB IREF VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 uA drops 5 mV
-XMS0P refslow MODE IREF VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCN VBN VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF reservoir
+XRL IREF VBN VSS sky130_fd_pr__res_high_po w=1 l=2 $ strap from the IREF line to the reservoir, no DC current
+XMR IREF VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ 10 uA at 1 uA/um, the tail and nested density
+XCN VBN VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF reservoir for the restore loads
 
 * VBP DIODE
-* The sinks hang on the diode directly. A cascode biased from VBP made a loop that stayed off after a
-* supply ramp from 0 V, with VBP at VDD and no current anywhere on the PMOS side.
-XMN10 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 uA fast
-XMN11 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMP10 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same width as the sink, so the same J
-XMP11 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMN12 vbpslown VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ slow mode raises the diode current to 5 uA for gm
-XMN13 vbpslown VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMN14 vbpslown VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMP12 vbpslowp VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMP13 vbpslowp VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMP14 vbpslowp VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMS1N vbpslown MODEB VBP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS1P vbpslown MODE VBP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS2N vbpslowp MODEB VBP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS2P vbpslowp MODE VBP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN1 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ 4 uA
+XMP1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA/um like every PMOS source of the core
 XCP VBP VDD sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF reservoir
 
-* CASCODE BIAS VBPC
-* A long-L diode in strong inversion sits about 0.22 V of VSG above an L = 0.5 um cascode at J.
-* Its current per unit doubles in slow mode to keep that margin where the cascode is in weak inversion.
-XMN20 VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5 uA fast, 1 uA slow
-XMC0 VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=6.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ L sets VSD of the source device, 0.17 to 0.25 V
-XMC1 vbpcfast VBPC VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=6.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ fast mode only, half the current per unit
-XMS3N vbpcfast MODE VBPC VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS3P vbpcfast MODEB VBPC VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* PMOS CASCODE BIAS VBPC
+* The drop across XRP is the VSD of the core's PMOS sources, and XMP2 is a cascode at their density.
+XMN2 VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ 4 uA
+XRP VDD PS VSS sky130_fd_pr__res_high_po w=0.35 l=74 $ 75 kohm with the heads, 0.3 V at 4 uA, VDSAT plus 0.1 V
+XMP2 VBPC VBPC PS VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA/um
 XCC VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF reservoir
 
-* IBNC MIRROR
-XMN30 vbpi VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5 uA fast, 1 uA slow
-XMP30 ibncrs vbpi VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascoded diode, same VSD as the output source
-XMP31 vbpi VBPC ibncrs VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XCI vbpi VDD sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF filter
-XMP32 ibncs vbpi VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1:1 copy
-XMP33 IBNC VBPC ibncs VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* SECOND-STAGE REPLICA VBX
+* The CMFB holds the first-stage outputs and the output sinks at this level.
+XMP3 VBX VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 6 uA
+XMN3 VBX VBX VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3 uA/um like the second stage
+XCX VBX VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF reservoir
+
+* NMOS CASCODE BIAS CURRENTS
+XMP4 VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 uA into the cascode replica, both modes
+XMN4 TR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ takes back the replica's 4 uA
+XMN5 TR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follower, 1 uA slow
+XMN5F TR VBN VSSFB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ follower, 4 uA more in fast mode
+XSWB VSSFB MODET VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends goaz_bias

@@ -1,48 +1,71 @@
-.subckt goaz_nested VDD VSS INP INN GP1L GP1R GPCL GPCR GP2L GP2R GTA GTB VBN VBP VBPC PRT
+.subckt goaz_nested VDD VSS INP INN GNA GNB GPA GPB GP1L GP1R GPCL GPCR GP2L GP2R GTA GTB VBN VBP VBPC PRT MODET MODEC
+* Each branch is a fifth always on and four fifths on a rail that MODE opens in slow mode.
 
 * LEVEL SHIFTS
-XCLA INP GNA sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 0.15 pF against 60 fF of gate
-XCLB INN GNB sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XCLC INN GPA sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ cross-coupled copy
-XCLD INP GPB sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+XCLA1 INP GNA sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 2 units against about 60 fF of gate
+XCLA2 INP GNA sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCLB1 INN GNB sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCLB2 INN GNB sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCLC1 INN GPA sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ cross-coupled copy, 1 unit against 30 fF
+XCLD1 INP GPB sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * BRANCH A, PMOS OUTPUT
-XMNA DPA GNA VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 uA at VBN, follows INP
-XMDA DPA DPA VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same density as its targets
+XMNA DPA GNA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ 20 uA at the VBN density, follows INP
+XMNAF DPA GNA VSSFN VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=8 ad=2.61 as=2.61 pd=20.61 ps=20.61
+XMDA DPA DPA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ VBP density, so DPA rests at VBP
+XMDAF DPA DPA VDDFN VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=4 ad=1.45 as=1.45 pd=11.45 ps=11.45
 
 * BRANCH B, PMOS OUTPUT
-XMNB DPB GNB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMDB DPB DPB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMNB DPB GNB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87
+XMNBF DPB GNB VSSFN VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=8 ad=2.61 as=2.61 pd=20.61 ps=20.61
+XMDB DPB DPB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDBF DPB DPB VDDFN VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=4 ad=1.45 as=1.45 pd=11.45 ps=11.45
 
 * BRANCH A, NMOS OUTPUT
-XMPA DNA GPA VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 uA at VBP, follows INN
-XMEA DNA DNA VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPA DNA GPA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA at the VBP density, follows INN
+XMPAF DNA GPA VDDFN VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=4 ad=1.45 as=1.45 pd=11.45 ps=11.45
+XMEA DNA DNA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ VBN density, so DNA rests at VBN
+XMEAF DNA DNA VSSFN VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=8 ad=2.61 as=2.61 pd=20.61 ps=20.61
 
 * BRANCH B, NMOS OUTPUT
-XMPB DNB GPB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMEB DNB DNB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPB DNB GPB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPBF DNB GPB VDDFN VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=4 ad=1.45 as=1.45 pd=11.45 ps=11.45
+XMEB DNB DNB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87
+XMEBF DNB DNB VSSFN VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=8 ad=2.61 as=2.61 pd=20.61 ps=20.61
+
+* SLOW-MODE RAILS
+XSWN VSSFN MODET VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87 $ 32 uA, about 1 mV
+XSWP VDDFN MODEC VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45 $ 32 uA, about 2 mV
 
 * COUPLING CAPACITORS
-XK1R DPA GP1R sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF, three times the source gate
-XKCR DPA GPCR sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ dynamic cascode bias
-XK2L DPA GP2L sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF
-XK1L DPB GP1L sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-XKCL DPB GPCL sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-XK2R DPB GP2R sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-XKTA DNA GTA sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 0.15 pF, tail boost
-XKTB DNB GTB sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+XK1R1 DPA GP1R sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 2 units, three times the source gate
+XK1R2 DPA GP1R sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XKCR1 DPA GPCR sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ dynamic cascode bias
+XKCR2 DPA GPCR sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XK2L1 DPA GP2L sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 2 units, more puts a doublet in the settling
+XK2L2 DPA GP2L sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XK1L1 DPB GP1L sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XK1L2 DPB GP1L sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XKCL1 DPB GPCL sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XKCL2 DPB GPCL sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XK2R1 DPB GP2R sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XK2R2 DPB GP2R sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XKTA1 DNA GTA sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 2 units, tail boost
+XKTA2 DNA GTA sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XKTB1 DNB GTB sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XKTB2 DNB GTB sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * RESTORE SWITCHES
-XRNA GNA PRT VBN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ every restored level is below 0.75 V
-XRNB GNB PRT VBN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRPA GPA PRT VBP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRPB GPB PRT VBP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR1L GP1L PRT VBP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR1R GP1R PRT VBP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRCL GPCL PRT VBPC VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRCR GPCR PRT VBPC VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR2L GP2L PRT VBP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR2R GP2R PRT VBP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRTA GTA PRT VBN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRTB GTB PRT VBN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRGNA GNA PRT VBN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ every restored level is below 0.8 V
+XRGNB GNB PRT VBN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRGPA GPA PRT VBP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRGPB GPB PRT VBP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRGP1L GP1L PRT VBP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRGP1R GP1R PRT VBP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRGPCL GPCL PRT VBPC VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRGPCR GPCR PRT VBPC VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRGP2L GP2L PRT VBP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, so the clamp in PR sits far below the auto-zero crossover
+XRGP2R GP2R PRT VBP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRGTA GTA PRT VBN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRGTB GTB PRT VBN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends goaz_nested

@@ -1,17 +1,18 @@
-.subckt goaz_stage VDD VSS INP INN OUTP OUTN VCM IREF P1 P1E P2 PR PRE MODE AOP AON
+.subckt goaz_stage VDD VSS INP INN OUTP OUTN VCM IREF P1 P1E P2 P1B P2B PR PRE MODE AOP AON CMTC CMTG
+* AOP and AON are the core's outputs and CMTC the first-stage CMFB's tail control. The level above ties
+* AOP to OUTP, AON to OUTN and CMTC to CMTG; the loop benches break the three loops there.
 
 * CLOCK DRIVERS
 XDRV VDD VSS P1 P1E P2 PR PRE MODE P1T P1C P1ET P1EC P2T P2C PRT PRC PRET PREC MODET MODEC goaz_drv
 
 * BIAS
-XBIAS VDD VSS IREF MODET MODEC VBN VBP VBPC IBNC goaz_bias
+XBIAS VDD VSS IREF MODET MODEC VBN VBP VBPC VBX VBNC TR goaz_bias
 
 * OP-AMP CORE
-* AOP and AON are the core's outputs. The level above ties them to OUTP and OUTN; the loop benches break the loop there.
-XOTA VDD VSS TN TP AOP AON X1 X2 CMO CMT VBN VBP VBPC IBNC PRT MODET MODEC goaz_ota
+XOTA VDD VSS TN TP AOP AON X1 X2 CMO CMTG VCM VBN VBP VBPC VBNC TR PRT MODET MODEC goaz_ota
 
 * COMMON-MODE FEEDBACK
-XCMFB VDD VSS OUTP OUTN X1 X2 CMO CMT VCM VBN P1T P1C P2T P2C PRET PREC goaz_cmfb
+XCMFB VDD VSS OUTP OUTN X1 X2 CMO CMTC VCM VBN VBX P1T P1C P2T P2C PRET PREC goaz_cmfb
 
 * SAMPLING NETWORK, POSITIVE SIDE
 * TP is the top plate of the INP side and the core's inverting input, so OUTP = VCM + 2 (INP - VCM).
