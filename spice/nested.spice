@@ -25,10 +25,12 @@ XMEB DNB DNB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 p
 * COUPLING CAPACITORS
 XK1R DPA GP1R sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF, three times the source gate
 XKCR DPA GPCR sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ dynamic cascode bias
-XK2L DPA GP2L sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF
+XK2L1 DPA GP2L sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.5 pF as two of the 0.25 pF units
+XK2L2 DPA GP2L sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 XK1L DPB GP1L sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 XKCL DPB GPCL sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-XK2R DPB GP2R sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XK2R1 DPB GP2R sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XK2R2 DPB GP2R sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 XKTA DNA GTA sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 0.15 pF, tail boost
 XKTB DNB GTB sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 

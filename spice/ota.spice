@@ -44,16 +44,24 @@ XRZL X1 ZL1 VSS sky130_fd_pr__res_high_po w=1 l=4 $ 1.7 kohm, puts the zero near
 XRSL ZL1 ZL2 VSS sky130_fd_pr__res_high_po w=1 l=15 $ 5 kohm more in slow mode, where gm2 is five times lower
 XSNL ZL1 MODET ZL2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ shorts the slow part in fast mode
 XSPL ZL1 MODEC ZL2 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCCL ZL2 OUTP sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, f_u = gm1/(2 pi Cc) near 60 MHz
+XCCL1 ZL2 OUTP sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ four 0.25 pF units make 1 pF, f_u = gm1/(2 pi Cc) near 60 MHz
+XCCL2 ZL2 OUTP sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCCL3 ZL2 OUTP sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCCL4 ZL2 OUTP sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 XRZR X2 ZR1 VSS sky130_fd_pr__res_high_po w=1 l=4
 XRSR ZR1 ZR2 VSS sky130_fd_pr__res_high_po w=1 l=15
 XSNR ZR1 MODET ZR2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XSPR ZR1 MODEC ZR2 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCCR ZR2 OUTN sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCCR1 ZR2 OUTN sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCCR2 ZR2 OUTN sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCCR3 ZR2 OUTN sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCCR4 ZR2 OUTN sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * LINK CAPACITORS
-XCAL GP2L X1 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ 0.3 pF, second stage as an inverter at high frequency
-XCAR GP2R X2 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCAL1 GP2L X1 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ two 0.15 pF units make 0.3 pF, second stage as an inverter at high frequency
+XCAL2 GP2L X1 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+XCAR1 GP2R X2 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+XCAR2 GP2R X2 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 
 * NESTED BLOCK
 XNEST VDD VSS INP INN GP1L GP1R GPCL GPCR GP2L GP2R GTA GTB VBN VBP VBPC PRT goaz_nested
