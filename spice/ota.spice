@@ -65,10 +65,4 @@ XCAR2 GP2R X2 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 
 * NESTED BLOCK
 XNEST VDD VSS INP INN GP1L GP1R GPCL GPCR GP2L GP2R GTA GTB VBN VBP VBPC PRT goaz_nested
-
-* WIRE LOADS
-CWX1 X1 VSS 10f
-CWX2 X2 VSS 10f
-CWOP OUTP VSS 20f
-CWON OUTN VSS 20f
 .ends goaz_ota
