@@ -1,17 +1,29 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build phases sim test pytest signoff clean
+.PHONY: all build phases layout layout-png sim test pytest signoff clean
 
 all: build
 
-build: phases
+build: phases layout
 
 # PHASE SOURCES OF THE BENCHES
 phases:
 	$(PYTHON) scripts/phases.py
+
+# DRAWN OP-AMP CORE
+layout: build/gds/goaz_ota.gds
+
+build/gds/goaz_ota.gds: layout/goaz_ota.py
+	mkdir -p build/gds
+	$(KLAYOUT_PYTHON) layout/goaz_ota.py $@
+
+# The picture in doc/ is rendered from the script's GDS.
+layout-png: build/gds/goaz_ota.gds
+	$(KLAYOUT_PYTHON) layout/render.py build/gds/goaz_ota.gds doc/goaz_ota_layout.png
 
 # WHOLE STAGE AT TT, FAST MODE
 sim: build
