@@ -436,11 +436,8 @@ class Strip:
         possible. A dummy takes the net beside it on all three terminals, so LVS drops it."""
         real = [name for name in names if name != "-"]
         for name in set(real):
-            model, w, _, _ = self.devices[name]
-            if model != self.kind + "fet":
-                raise ValueError(f"{name} is a {model} in a row of kind {self.kind}")
-            if abs(names.count(name) * self.height - w) > 1e-6:
-                raise ValueError(f"{name}: {names.count(name)} fingers of {self.height} um do not make w={w}")
+            if self.devices[name][0] != self.kind + "fet":
+                raise ValueError(f"{name} is a {self.devices[name][0]} in a row of kind {self.kind}")
         for flip in (True, False):
             regions = []
             for name in real:
@@ -521,6 +518,16 @@ def build(cell, devices, rows, caps, ports):
     net along its row: up from sources, drains and taps, down from gates. Met3 trunks join a net's
     tracks across the rows, and a capacitor's pin is itself a trunk."""
     cv = Canvas(cell)
+
+    # PLAN AGAINST THE TABLE
+    drawn = defaultdict(float)
+    for _, row in rows:
+        for width, text in row:
+            for name in expand(text):
+                drawn[name] += width or devices[name][1]
+    for name, (model, w, _, _) in devices.items():
+        if model != "mim" and abs(drawn[name] - w) > 1e-6:
+            raise ValueError(f"{name}: the plan draws w={drawn[name]:g} and the table has w={w:g}")
 
     # STRIPS ALONG THE ROWS
     placed = []
