@@ -91,7 +91,7 @@ ROWS = [
     ("n", [(5, "MNCL*3 MN2L*24 MNCL*3"), (5, "SNL*2"), (5, "SNR*2"), (5, "MNCR*3 MN2R*24 MNCR*3")]),
     ("n", [(5, "MC1*4"), (5, "MTA MT*2 MTB*2 MT*2 MTA"), (5, "- M1*2 M2*4 M1*4 M2*4 M1*2 -"), (5, "MC2*4"), (5, "MB1"),
            (1, "MB2")]),
-    ("p", [(10, "MP2L*15"), (10, "MDB MPB*2 MDB"), (10, "MC3*2"), (10, "SPL"), (10, "- MC5 MC6*2 MC5 -"),
+    ("p", [(10, "MP2L*15"), (10, "MDB MPB*2 MDB"), (10, "MC3*2"), (10, "SPL"), (5, "- MC5*2 MC6*4 MC5*2 -"),
            (10, "SPR"), (10, "MC4*2"), (10, "MPA MDA*2 MPA"), (10, "MP2R*15")]),
 ]
 CAPS_BOTTOM = "K1L/KCL CAL/CAL CLA/CLD KTA/KTB CLB/CLC CAR/CAR K1R/KCR"
