@@ -1,24 +1,34 @@
-* CONTROL FRAGMENT: PIN THE HELD STATE AND CHECK ITS OPERATING POINT
-* Included inside the .control block of the loop and gain decks, right after the transient that
-* holds a phase. It pins the nodes of holds.inc to their last transient voltages, sets every phase
-* source to its last level, solves the operating point and compares it with the transient.
-* Needs: holds.inc in the netlist. Leaves: gap_ok (1 when the operating point is within 1 mV of the
-* transient at every watched node), gap_mv, and the pins closed (r_pin = 1).
-* pinned lists the nodes of vpin1 to vpin20 of holds.inc, in that order.
-set pinned = ( outp outn xdut.x1 xdut.x2 xdut.tp xdut.tn xdut.cmo cmt xdut.xota.gp1l xdut.xota.gp1r xdut.xota.gpcl xdut.xota.gpcr xdut.xota.gp2l xdut.xota.gp2r xdut.xota.gta xdut.xota.gtb xdut.xota.gna xdut.xota.gnb xdut.xota.gpa xdut.xota.gpb )
-set watched = ( aop aon xdut.xota.tail xdut.xota.d1 xdut.xota.d2 xdut.xota.pc1a xdut.xota.pc2a xdut.xota.xnest.dpa xdut.xota.xnest.dpb xdut.xota.xnest.dna xdut.xota.xnest.dnb )
+* CONTROL FRAGMENT: PIN THE HELD STATE AND JUDGE IT
+* Included inside the .control block of the loop and gain decks, right after the transient that holds
+* a phase. It pins the nodes of holds.inc to their last transient voltages, sets every phase source to
+* its last level, solves the operating point and judges the held state. The state is accepted (gap_ok = 1)
+* when every pinned node moved less than 1 mV over the last 100 ns of the transient, every watched node
+* comes back within 1 mV of the transient and every pin carries less than 10 nA.
+* Needs: holds.inc in the netlist and hold_nodes.inc, which sets pinned and watched. Leaves gap_ok,
+* gap_mv and the pins closed (r_pin = 1).
+.include hold_nodes.inc
 set phases = ( p1 p1e p2 p1b p2b pr pre mode )
 set phase_nodes = ( p1_source p1e_source p2_source p1b_source p2b_source pr_source pre_source mode_source )
 
 * PIN THE LAST TRANSIENT STATE
 let last = length(time) - 1
+let back = last
+let t_back = time[last] - 100n
+while time[back] > t_back
+  let back = back - 1
+end
+let drift = 0
 let i = 1
 while i <= $#pinned
   set node = $pinned[$&i]
   let level_now = v($node)[last]
+  let d = abs(level_now - v($node)[back])
+  let drift = (d gt drift)*d + (d le drift)*drift
   alterparam pin$&i=$&level_now
   let i = i + 1
 end
+let drift_mv = 1000*drift
+echo "drift_mv = $&drift_mv"
 let i = 1
 while i <= $#phases
   set phase = $phases[$&i]
@@ -39,8 +49,6 @@ alterparam r_pin=1
 reset
 
 * OPERATING POINT AGAINST THE TRANSIENT
-* Nodes that are not pinned must come back to their transient voltages, and the pins must carry
-* almost no current, or the held state was not settled.
 op
 let watched_then = {$tran_plot}.watched_tran
 let gap = 0
@@ -53,9 +61,6 @@ while i <= $#watched
 end
 let op_gap_mv = 1000*gap
 echo "op_gap_mv = $&op_gap_mv"
-let gap_ok = op_gap_mv le 1
-set gap_ok = $&gap_ok
-set gap_mv = $&op_gap_mv
 let pin_max = 0
 let i = 1
 while i <= $#pinned
@@ -65,3 +70,7 @@ while i <= $#pinned
 end
 let pin_na = 1e9*pin_max
 echo "pin_na = $&pin_na"
+let drift_then = {$tran_plot}.drift_mv
+let gap_ok = (op_gap_mv le 1) and (pin_na le 10) and (drift_then le 1)
+set gap_ok = $&gap_ok
+set gap_mv = $&op_gap_mv

@@ -28,7 +28,7 @@ lpin7 pin_source7 pin_coil7 1t
 rpin7 pin_coil7 xdut.cmo {r_pin}
 vpin8 pin_source8 0 dc {pin8}
 lpin8 pin_source8 pin_coil8 1t
-rpin8 pin_coil8 cmt {r_pin}
+rpin8 pin_coil8 cmtc {r_pin}
 vpin9 pin_source9 0 dc {pin9}
 lpin9 pin_source9 pin_coil9 1t
 rpin9 pin_coil9 xdut.xota.gp1l {r_pin}
@@ -66,9 +66,12 @@ vpin20 pin_source20 0 dc {pin20}
 lpin20 pin_source20 pin_coil20 1t
 rpin20 pin_coil20 xdut.xota.gpb {r_pin}
 
-* LOOP BREAK
-* The stage's AOP and AON (core outputs) reach OUTP and OUTN only through these sources.
+* LOOP BREAKS
+* The stage's AOP and AON (core outputs) reach OUTP and OUTN, and the first-stage CMFB's CMTC reaches
+* the tail gate CMTG, only through these sources.
 vinjp outp aop dc 0 ac 0
 vinjn outn aon dc 0 ac 0
 iinjp 0 outp dc 0 ac 0
 iinjn 0 outn dc 0 ac 0
+vinjt cmtg cmtc dc 0 ac 0
+iinjt 0 cmtg dc 0 ac 0

@@ -1,68 +1,90 @@
-* CONTROL FRAGMENT: LOOP GAIN OF THE HELD STATES
+* CONTROL FRAGMENT: LOOP GAINS OF THE HELD STATES
 * Included inside the .control block of loop_fast.sp and loop_slow.sp, which set phase_start (the
-* starting level of p1 p1e p2 pr pre mode) and ac_stop (the top of the AC sweep) first.
-* Needs: holds.inc and a hold_* phase file with the schedules azc, azo and amp.
+* starting level of each phase) and ac_stop (the top of the AC sweep) first.
+* Needs: holds.inc and a hold_* phase file with the schedules az, amp and rst.
 set wr_singlescale
 set wr_vecnames
 
 * HELD STATES
-* The fifth sample stops and every phase holds, at tick 3 (azc, auto-zero with PR closed), tick 7
-* (azo, auto-zero with the nested path live) or tick 15 (amp, amplification), so the circuit settles there.
-set states = ( azc azo amp )
+* The fifth sample stops and every phase holds, at tick 7 (az, auto-zero), tick 15 (amplification) or
+* tick 19.2 (rst, PR restoring the coupled gates), so the circuit rests there. The amplification phase is
+* held at differential outputs of 0 (amp), +1 V (ampp) and -1 V (ampn). In rst the core has no
+* differential feedback, so only the common-mode loops are measured there.
+set states = ( az amp ampp ampn rst )
+set schedules = ( az amp amp amp rst )
+set inputs = ( 0 0 0.5 -0.5 0 )
+set differential = ( 1 1 1 1 0 )
 let k = 1
 while k <= $#states
   set state = $states[$&k]
-  foreach other $states
+  set schedule = $schedules[$&k]
+  foreach other az amp rst
     alterparam sel_$other=0
   end
-  alterparam sel_$state=1
+  alterparam sel_$schedule=1
+  alterparam vin=$inputs[$&k]
   reset
   tran 0.1n $&t_end
+  let vod_held = v(outp)[length(time)-1] - v(outn)[length(time)-1]
+  let vid_held = v(inp)[length(time)-1] - v(inn)[length(time)-1]
+  echo "vod_held = $&vod_held"
+  echo "vid_held = $&vid_held"
 .include hold_pin.inc
 
   * DIFFERENTIAL LOOP
+  if $differential[$&k]
   alter vinjp ac = 0.5
   alter vinjn ac = -0.5
-  ac dec 20 10k $ac_stop
+  ac dec 20 10 $ac_stop
   let tv = -(v(aop)-v(aon))/(v(outp)-v(outn))
   set voltage_plot = $curplot
   alter vinjp ac = 0
   alter vinjn ac = 0
   alter iinjp ac = 0.5
   alter iinjn ac = -0.5
-  ac dec 20 10k $ac_stop
+  ac dec 20 10 $ac_stop
   let ir = i(vinjp)-i(vinjn)
   let ti = ir/(1-ir)
   let tv = {$voltage_plot}.tv
-  * A held state whose operating point is not the transient's gives no loop data.
-  if $gap_ok
-    wrdata loop_{$state}_dm.dat tv ti
-  else
-    echo "note: operating point of $state is $gap_mv mV from the transient, no dm loop data"
-  end
-
-  * COMMON-MODE LOOP
+  let held = 0*ti + $gap_ok
+  wrdata loop_{$state}_dm.dat tv ti held
   alter iinjp ac = 0
   alter iinjn ac = 0
+  end
+
+  * OUTPUT COMMON-MODE LOOP
   alter vinjp ac = 0.5
   alter vinjn ac = 0.5
-  ac dec 20 10k $ac_stop
+  ac dec 20 10 $ac_stop
   let tv = -(v(aop)+v(aon))/(v(outp)+v(outn))
   set voltage_plot = $curplot
   alter vinjp ac = 0
   alter vinjn ac = 0
   alter iinjp ac = 0.5
   alter iinjn ac = 0.5
-  ac dec 20 10k $ac_stop
+  ac dec 20 10 $ac_stop
   let ir = i(vinjp)+i(vinjn)
   let ti = ir/(1-ir)
   let tv = {$voltage_plot}.tv
-  * A held state whose operating point is not the transient's gives no loop data.
-  if $gap_ok
-    wrdata loop_{$state}_cm.dat tv ti
-  else
-    echo "note: operating point of $state is $gap_mv mV from the transient, no cm loop data"
-  end
+  let held = 0*ti + $gap_ok
+  wrdata loop_{$state}_cm.dat tv ti held
+  alter iinjp ac = 0
+  alter iinjn ac = 0
+
+  * FIRST-STAGE COMMON-MODE LOOP
+  alter vinjt ac = 1
+  ac dec 20 10 $ac_stop
+  let tv = -v(cmtc)/v(cmtg)
+  set voltage_plot = $curplot
+  alter vinjt ac = 0
+  alter iinjt ac = 1
+  ac dec 20 10 $ac_stop
+  let ir = i(vinjt)
+  let ti = ir/(1-ir)
+  let tv = {$voltage_plot}.tv
+  let held = 0*ti + $gap_ok
+  wrdata loop_{$state}_ct.dat tv ti held
+  alter iinjt ac = 0
 
 .include hold_release.inc
   let k = k + 1

@@ -17,7 +17,7 @@ rinp inp_source inp 100
 vinn inn_source 0 dc {vcm-vin/2}
 rinn inn_source inn 100
 
-xdut vdd 0 inp inn outp outn vcm iref p1 p1e p2 p1b p2b pr pre mode aop aon cmt cmt goaz_stage
+xdut vdd 0 inp inn outp outn vcm iref p1 p1e p2 p1b p2b pr pre mode aop aon cmtc cmtg goaz_stage
 
 .control
 set phase_start = ( 0 0 0 0 0 $&supply_level $&supply_level 0 )

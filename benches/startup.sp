@@ -20,7 +20,7 @@ xdut vdd 0 inp inn outp outn vcm iref p1 p1e p2 p1b p2b pr pre mode outp outn cm
 .control
 set wr_singlescale
 set wr_vecnames
-save outp outn p2 vdd mode
+save outp outn inp inn p2 vdd mode
 
 * FAST MODE FIRST
 * Every node starts at 0 V.
@@ -29,7 +29,8 @@ let vod = v(outp)-v(outn)
 let phase2 = v(p2)
 let supply = v(vdd)
 let modeline = v(mode)
-wrdata startup_fast.dat vod phase2 supply modeline
+let vid = v(inp)-v(inn)
+wrdata startup_fast.dat vod phase2 supply modeline vid
 
 * SLOW MODE FIRST
 alterparam sel_fast=0
@@ -40,6 +41,7 @@ let vod = v(outp)-v(outn)
 let phase2 = v(p2)
 let supply = v(vdd)
 let modeline = v(mode)
-wrdata startup_slow.dat vod phase2 supply modeline
+let vid = v(inp)-v(inn)
+wrdata startup_slow.dat vod phase2 supply modeline vid
 .endc
 .end

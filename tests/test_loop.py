@@ -4,15 +4,17 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.loop import double_injection, phase_margin
+from measure.loop import NoCrossing, double_injection, phase_margin
 
-F = np.logspace(3, 10, 141)
+F = np.logspace(1, 10, 181)
 SPLIT = 0.3 + 0.1j  # share of 1/(1 + T) seen by the voltage injection
+DC_GAIN = 1e5
 
 
 def integrator_and_pole(f, unity, pole):
+    """A loop of gain 1e5, its first pole far below the sweep's start, an integrator from there."""
     s = 1j * f
-    return unity / s / (1 + s / pole)
+    return unity / (s + unity / DC_GAIN) / (1 + s / pole)
 
 
 def integrator_and_pole_answer(unity, pole):
@@ -59,21 +61,73 @@ def test_phase_past_minus_180_is_unwrapped():
     assert found_margin < 0
 
 
-def test_first_fall_through_unity_counts():
+def shaped_loop(points_db, points_deg):
     log_f = np.log10(F)
-    magnitude_db = np.interp(log_f, [3, 6, 7, 8, 10], [20, -10, 10, -20, -40])
-    phase_deg = -30 - 10 * (log_f - 3)
-    T = 10 ** (magnitude_db / 20) * np.exp(1j * np.radians(phase_deg))
+    magnitude_db = np.interp(log_f, *zip(*points_db))
+    phase_deg = np.interp(log_f, *zip(*points_deg))
+    return 10 ** (magnitude_db / 20) * np.exp(1j * np.radians(phase_deg))
+
+
+MAGNITUDE = [(1, 60), (3, 20), (6, -10), (7, 10), (8, -20), (10, -40)]  # log10 Hz, dB: three crossings
+
+
+def test_every_crossing_counts_worst_last():
+    T = shaped_loop(MAGNITUDE, [(1, -10), (3, -30), (10, -100)])
+
+    crossover, margin = phase_margin(F, T)
+
+    # Crossings at 1e5, 10**6.5 and 10**(22/3) Hz, with phases of -50, -65 and -73.3 degrees.
+    assert crossover == pytest.approx(10 ** (22 / 3), rel=1e-6)
+    assert margin == pytest.approx(180 - 30 - 70 * (22 / 3 - 3) / 7, abs=1e-6)
+
+
+def test_every_crossing_counts_worst_first():
+    T = shaped_loop(MAGNITUDE, [(1, -10), (3, -30), (5, -150), (6, -60), (10, -100)])
 
     crossover, margin = phase_margin(F, T)
 
     assert crossover == pytest.approx(1e5, rel=1e-6)
-    assert margin == pytest.approx(130, abs=1e-6)
+    assert margin == pytest.approx(30, abs=1e-6)
 
 
-def test_loop_gain_below_one_from_the_start():
-    with pytest.raises(MeasureError, match="not above 1"):
+def test_loop_of_the_wrong_sign_is_refused():
+    with pytest.raises(MeasureError, match="not a negative-feedback loop"):
+        phase_margin(F, -integrator_and_pole(F, 10e6, 20e6))
+
+
+def test_loop_swept_from_above_its_first_pole_is_refused():
+    with pytest.raises(MeasureError, match="not a negative-feedback loop"):
+        phase_margin(F[F > 1e5], integrator_and_pole(F[F > 1e5], 10e6, 20e6))
+
+
+def test_sign_is_read_where_the_gain_peaks():
+    # Leakage in a held phase gives the lowest decade a lead of 60 degrees and less gain.
+    T = shaped_loop([(1, 20), (3, 40), (6, 10), (7, -10), (10, -70)], [(1, 70), (3, 0), (6, -90), (10, -150)])
+
+    crossover, margin = phase_margin(F, T)
+
+    assert crossover == pytest.approx(10 ** 6.5, rel=1e-6)
+    assert margin == pytest.approx(180 - 90 - 60 * 0.5 / 4, abs=1e-6)
+
+
+def test_loop_gain_below_one_everywhere_has_no_crossover():
+    with pytest.raises(NoCrossing, match="below 1 at every frequency"):
         phase_margin(F, 0.5 / (1 + 1j * F / 1e6))
+
+
+def test_loop_gain_that_rises_through_one_counts():
+    T = shaped_loop([(1, -6), (5, 10), (7, 10), (8, -20), (10, -40)], [(1, -10), (10, -100)])
+
+    crossover, margin = phase_margin(F, T)
+
+    # Up through 1 at 10**(1 + 6 / 4) Hz with -22.5 deg, down at 10**(7 + 1 / 3) with -73.3 deg.
+    assert crossover == pytest.approx(10 ** (22 / 3), rel=1e-6)
+    assert margin == pytest.approx(180 - 10 - 90 * (22 / 3 - 1) / 9, abs=1e-6)
+
+
+def test_loop_that_the_injection_does_not_reach_fails():
+    with pytest.raises(MeasureError, match="does not reach a loop"):
+        phase_margin(F, 1e-3 / (1 + 1j * F / 1e6))
 
 
 def test_loop_gain_never_falls_through_one():
@@ -82,9 +136,9 @@ def test_loop_gain_never_falls_through_one():
 
 
 # COMMAND
-def write_loop(signals, path, pole):
+def write_loop(signals, path, pole, held=1.0):
     tv, ti = injection_ratios(integrator_and_pole(F, 10e6, pole))
-    signals.write(path, {"frequency": F, "tv": tv, "ti": ti})
+    signals.write(path, {"frequency": F, "tv": tv, "ti": ti, "held": np.full(len(F), held)})
 
 
 @pytest.mark.parametrize("order", [(5e6, 20e6), (20e6, 5e6)])
@@ -107,8 +161,9 @@ def test_loop_command_reports_smallest_margin(tmp_path, signals, process, order)
 
 def test_loop_command_column_names_and_errors(tmp_path, signals, command):
     tv, ti = injection_ratios(integrator_and_pole(F, 10e6, 20e6))
-    signals.write(tmp_path / "named.txt", {"frequency": F, "tva": tv, "tia": ti})
-    signals.write(tmp_path / "real.txt", {"frequency": F, "tv": tv.real, "ti": ti.real})
+    held = np.ones(len(F))
+    signals.write(tmp_path / "named.txt", {"frequency": F, "tva": tv, "tia": ti, "held": held})
+    signals.write(tmp_path / "real.txt", {"frequency": F, "tv": tv.real, "ti": ti.real, "held": held})
 
     named = command("measure.loop", "named.txt", "--name", "pm_cm_deg", "--tv", "tva", "--ti", "tia")
     real = command("measure.loop", "real.txt", "--name", "pm_cm_deg")
@@ -119,3 +174,39 @@ def test_loop_command_column_names_and_errors(tmp_path, signals, command):
         integrator_and_pole_answer(10e6, 20e6)[1], abs=0.3)
     assert real.returncode != 0 and real.stdout == "" and "is real" in real.stderr
     assert absent.returncode != 0 and "no column 'tv'" in absent.stderr
+
+
+def test_refused_operating_point_is_a_failing_figure(tmp_path, signals, command):
+    write_loop(signals, tmp_path / "good.txt", 20e6)
+    write_loop(signals, tmp_path / "refused.txt", 20e6, held=0.0)
+
+    result = command("measure.loop", "good.txt", "refused.txt", "--name", "pm_amp_deg")
+
+    assert result.returncode == 0, result.stderr
+    assert "pm_amp_deg = nan" in result.stdout.splitlines()
+    assert "refused.txt: the held operating point was refused" in result.stdout
+
+
+def test_loop_without_held_column_fails(tmp_path, signals, command):
+    tv, ti = injection_ratios(integrator_and_pole(F, 10e6, 20e6))
+    signals.write(tmp_path / "bare.txt", {"frequency": F, "tv": tv, "ti": ti})
+
+    result = command("measure.loop", "bare.txt", "--name", "pm_amp_deg")
+
+    assert result.returncode != 0 and result.stdout == ""
+    assert "no column 'held'" in result.stderr
+
+
+def test_loop_without_crossover_sets_no_margin(tmp_path, signals, command):
+    write_loop(signals, tmp_path / "crossed.txt", 20e6)
+    tv, ti = injection_ratios(0.5 / (1 + 1j * F / 1e6))
+    signals.write(tmp_path / "low.txt", {"frequency": F, "tv": tv, "ti": ti, "held": np.ones(len(F))})
+
+    both = command("measure.loop", "low.txt", "crossed.txt", "--name", "pm_cm_deg")
+    alone = command("measure.loop", "low.txt", "--name", "pm_cm_deg")
+
+    assert both.returncode == 0, both.stderr
+    assert signals.figures(both.stdout)["pm_cm_deg"] == pytest.approx(
+        integrator_and_pole_answer(10e6, 20e6)[1], abs=0.3)
+    assert "low.txt: |T| stays below 1 at every frequency" in both.stdout
+    assert alone.returncode != 0 and alone.stdout == ""

@@ -69,6 +69,7 @@ def write_startup(signals, path, mode=True, shift=0.0):
     columns = {
         "time": t,
         "vod": y,
+        "vid": np.full(len(t), 0.5),
         "p1": signals.clock(t, *p1),
         "p2": signals.clock(t, *p2),
         "vdd": np.interp(t, RAMP, [0, 1.8]),
@@ -86,7 +87,7 @@ def first_fall_after(falls, instant):
 def test_startup_command(tmp_path, signals, command):
     falls = write_startup(signals, tmp_path / "startup.txt", mode=False)
 
-    result = command("measure.startup", "startup.txt", "--output", "vod", "--phase", "p2", "--supply", "vdd")
+    result = command("measure.startup", "startup.txt", "--output", "vod", "--phase", "p2", "--supply", "vdd", "--input", "vid")
     figures = signals.figures(result.stdout)
 
     # The output is within 1 mV of 1 V from START + TAU ln(1000) on.
@@ -100,7 +101,7 @@ def test_startup_command_with_mode_change(tmp_path, signals, process):
     falls = write_startup(signals, tmp_path / "startup.txt")
 
     result = process("measure.startup", "startup.txt", "--output", "vod", "--phase", "p2", "--supply", "vdd",
-                     "--mode", "mode", "--name", "t_up_us", "--tol", "1e-3")
+                     "--input", "vid", "--mode", "mode", "--name", "t_up_us", "--tol", "1e-3", "--latest", "5e-6")
     figures = signals.figures(result.stdout)
 
     expected_start = first_fall_after(falls, START + TAU * math.log(1e3)) - START
@@ -114,25 +115,86 @@ def test_startup_command_without_supply_ramp(tmp_path, signals, command):
     signals.write(tmp_path / "flat.txt", {
         "time": np.linspace(0, 1e-6, 101),
         "vod": np.zeros(101),
+        "vid": np.full(101, 0.5),
         "p2": signals.clock(np.linspace(0, 1e-6, 101), [100e-9, 300e-9], [100e-9, 100e-9]),
         "vdd": np.full(101, 1.8),
     })
 
-    result = command("measure.startup", "flat.txt", "--output", "vod", "--phase", "p2", "--supply", "vdd")
+    result = command("measure.startup", "flat.txt", "--output", "vod", "--phase", "p2", "--supply", "vdd", "--input", "vid")
 
     assert result.returncode != 0
     assert "already at 10%" in result.stderr
 
 
-def test_startup_against_the_level_before_a_mode_change(tmp_path, signals, process):
-    # The new mode settles 5 mV higher, so the start-up time must use the old mode's own level.
-    falls = write_startup(signals, tmp_path / "startup.txt", shift=5e-3)
+def test_startup_shifted_after_a_mode_change_fails(tmp_path, signals, process):
+    # The new mode settles 5 mV away from twice the input, so no sample after the change is valid.
+    write_startup(signals, tmp_path / "startup.txt", shift=5e-3)
 
     result = process("measure.startup", "startup.txt", "--output", "vod", "--phase", "p2", "--supply", "vdd",
-                     "--mode", "mode", "--tol", "1e-3")
-    figures = signals.figures(result.stdout)
+                     "--input", "vid", "--mode", "mode")
 
-    expected_start = first_fall_after(falls, START + TAU * math.log(1e3)) - START
+    assert result.returncode != 0 and result.stdout == ""
+    assert "after the mode change" in result.stderr
+
+
+def write_output(signals, path, output):
+    samples = 20
+    p1, p2 = signals.phases(samples)
+    t = signals.grid(samples * signals.period, signals.corners(*p1) + signals.corners(*p2) + list(RAMP), step=1e-9)
+    signals.write(path, {
+        "time": t,
+        "vod": output(t),
+        "vid": np.full(len(t), 0.5),
+        "p2": signals.clock(t, *p2),
+        "vdd": np.interp(t, RAMP, [0, 1.8]),
+    })
+
+
+@pytest.mark.parametrize("output", [
+    lambda t: np.full(len(t), 2e-3),                   # a stage that never starts
+    lambda t: 0.9 + 0.1 * t / t[-1],                   # a slow ramp through the band, still moving at the end
+    lambda t: np.full(len(t), 1.0025),                 # settled, 2.5 mV from twice the input
+])
+def test_startup_that_never_gets_valid_prints_no_figure(tmp_path, signals, command, output):
+    write_output(signals, tmp_path / "dead.txt", output)
+
+    result = command("measure.startup", "dead.txt", "--output", "vod", "--phase", "p2", "--supply", "vdd",
+                     "--input", "vid")
+
+    assert result.returncode != 0 and result.stdout == ""
+    assert "no sample is valid" in result.stderr
+
+
+def test_startup_output_at_twice_the_input_is_valid(tmp_path, signals, command):
+    write_output(signals, tmp_path / "good.txt", lambda t: np.full(len(t), 1.0009))
+
+    result = command("measure.startup", "good.txt", "--output", "vod", "--phase", "p2", "--supply", "vdd",
+                     "--input", "vid")
+
+    # The first sample ends at the first P2 fall, 198 ns, and the supply starts at 150 ns.
     assert result.returncode == 0, result.stderr
-    assert figures["t_start_us"] == pytest.approx(expected_start * 1e6, abs=1e-5)
-    assert figures["t_mode_us"] > 0
+    assert signals.figures(result.stdout)["t_start_us"] == pytest.approx(0.048, abs=1e-5)
+
+
+def test_startup_mode_change_before_the_longest_start_up_fails(tmp_path, signals, command):
+    write_startup(signals, tmp_path / "startup.txt")
+
+    result = command("measure.startup", "startup.txt", "--output", "vod", "--phase", "p2", "--supply", "vdd",
+                     "--input", "vid", "--mode", "mode", "--latest", "7e-6")
+
+    assert result.returncode != 0
+    assert "before the longest start-up" in result.stderr
+
+
+def test_startup_with_zero_input_cannot_judge(tmp_path, signals, command):
+    t = np.linspace(0, 1e-6, 1001)
+    signals.write(tmp_path / "zero.txt", {
+        "time": t, "vod": np.zeros(len(t)), "vid": np.zeros(len(t)),
+        "p2": signals.clock(t, [300e-9, 500e-9], [100e-9, 100e-9]), "vdd": np.interp(t, RAMP, [0, 1.8]),
+    })
+
+    result = command("measure.startup", "zero.txt", "--output", "vod", "--phase", "p2", "--supply", "vdd",
+                     "--input", "vid")
+
+    assert result.returncode != 0
+    assert "input is 0 V" in result.stderr
