@@ -1,101 +1,171 @@
+import re
 import sys
 from collections import defaultdict
+from pathlib import Path
 
 import klayout.db as db
 
 # DEVICE TABLE
-# name: (model, w, l, nets), as in spice/ota.spice and spice/nested.spice. A MOS lists d g s b, a resistor
-# its two ends and body, a MIM its top and bottom plate. A MIM's w and l are one unit's, and the plan
-# places as many units as the schematic repeats.
+# name: (model, w, l, nf, nets), as in spice/ota.spice and spice/nested.spice without the leading X. A MOS
+# lists d g s b, a resistor its two ends and body, a MIM its top and bottom plate. w is a MOS's total
+# width, drawn as nf fingers of w/nf. A MIM's w and l are one unit's and nf counts its units, which the
+# schematic repeats as XNAME1, XNAME2 and so on. Nets inside goaz_nested keep their own names.
 DEVICES = {
-    "M1": ("nfet", 40, 0.5, ("D1", "INP", "TAIL", "VSS")),
-    "M2": ("nfet", 40, 0.5, ("D2", "INN", "TAIL", "VSS")),
-    "MT": ("nfet", 20, 0.5, ("TAIL", "CMT", "VSS", "VSS")),
-    "MTA": ("nfet", 10, 0.5, ("TAIL", "GTA", "VSS", "VSS")),
-    "MTB": ("nfet", 10, 0.5, ("TAIL", "GTB", "VSS", "VSS")),
-    "MC1": ("nfet", 20, 0.5, ("X1", "VBNC", "D1", "VSS")),
-    "MC2": ("nfet", 20, 0.5, ("X2", "VBNC", "D2", "VSS")),
-    "MC3": ("pfet", 20, 0.5, ("X1", "GPCL", "PC1", "VDD")),
-    "MC4": ("pfet", 20, 0.5, ("X2", "GPCR", "PC2", "VDD")),
-    "MC5": ("pfet", 20, 0.5, ("PC1", "GP1L", "VDD", "VDD")),
-    "MC6": ("pfet", 20, 0.5, ("PC2", "GP1R", "VDD", "VDD")),
-    "MB1": ("nfet", 5, 0.5, ("VBNC", "VBNC", "NB", "VSS")),
-    "MB2": ("nfet", 1, 20, ("NB", "VBNC", "NBS", "VSS")),
-    "MB4": ("nfet", 1, 11, ("NBS", "VBNC", "VSS", "VSS")),
-    "MB3": ("nfet", 1, 11, ("NBF", "VBNC", "VSS", "VSS")),
-    "SB": ("nfet", 2, 0.15, ("NB", "MODET", "NBF", "VSS")),
-    "MN2L": ("nfet", 120, 0.5, ("OUTP", "X1", "VSS", "VSS")),
-    "MN2R": ("nfet", 120, 0.5, ("OUTN", "X2", "VSS", "VSS")),
-    "MNCL": ("nfet", 30, 0.5, ("OUTP", "CMO", "VSS", "VSS")),
-    "MNCR": ("nfet", 30, 0.5, ("OUTN", "CMO", "VSS", "VSS")),
-    "MP2L": ("pfet", 150, 0.5, ("OUTP", "GP2L", "VDD", "VDD")),
-    "MP2R": ("pfet", 150, 0.5, ("OUTN", "GP2R", "VDD", "VDD")),
-    "RZL": ("res", 1, 4, ("X1", "ZL1", "VSS")),
-    "RSL": ("res", 1, 15, ("ZL1", "ZL2", "VSS")),
-    "SNL": ("nfet", 10, 0.15, ("ZL1", "MODET", "ZL2", "VSS")),
-    "SPL": ("pfet", 10, 0.15, ("ZL1", "MODEC", "ZL2", "VDD")),
-    "CCL": ("mim", 11, 11, ("ZL2", "OUTP")),
-    "RZR": ("res", 1, 4, ("X2", "ZR1", "VSS")),
-    "RSR": ("res", 1, 15, ("ZR1", "ZR2", "VSS")),
-    "SNR": ("nfet", 10, 0.15, ("ZR1", "MODET", "ZR2", "VSS")),
-    "SPR": ("pfet", 10, 0.15, ("ZR1", "MODEC", "ZR2", "VDD")),
-    "CCR": ("mim", 11, 11, ("ZR2", "OUTN")),
-    "CAL": ("mim", 8.5, 8.5, ("GP2L", "X1")),
-    "CAR": ("mim", 8.5, 8.5, ("GP2R", "X2")),
+    # INPUT PAIR AND START-UP
+    "M1": ("nfet", 28, 0.35, 4, ("D1", "INP", "TAIL", "VSS")),
+    "M2": ("nfet", 28, 0.35, 4, ("D2", "INN", "TAIL", "VSS")),
+    "ML1": ("nfet", 42, 0.35, 6, ("D1", "CMT", "TAIL", "VSS")),
+    "ML2": ("nfet", 42, 0.35, 6, ("D2", "CMT", "TAIL", "VSS")),
+
+    # TAIL
+    "MT": ("nfet", 4, 0.5, 2, ("TAIL", "CMT", "VSS", "VSS")),
+    "MTF": ("nfet", 16, 0.5, 8, ("TAIL", "CMT", "VSSF1", "VSS")),
+    "MTA": ("nfet", 2, 0.5, 1, ("TAIL", "GTA", "VSS", "VSS")),
+    "MTAF": ("nfet", 8, 0.5, 4, ("TAIL", "GTA", "VSSF1", "VSS")),
+    "MTB": ("nfet", 2, 0.5, 1, ("TAIL", "GTB", "VSS", "VSS")),
+    "MTBF": ("nfet", 8, 0.5, 4, ("TAIL", "GTB", "VSSF1", "VSS")),
+    "SW1": ("nfet", 8, 0.15, 2, ("VSSF1", "MODET", "VSS", "VSS")),
+
+    # NMOS CASCODES
+    "MC1": ("nfet", 4, 0.5, 2, ("X1", "VBNC", "D1", "VSS")),
+    "MC1F": ("nfet", 16, 0.5, 8, ("X1", "VBNC", "D1F", "VSS")),
+    "SC1": ("nfet", 8, 0.15, 2, ("D1F", "MODET", "D1", "VSS")),
+    "MC2": ("nfet", 4, 0.5, 2, ("X2", "VBNC", "D2", "VSS")),
+    "MC2F": ("nfet", 16, 0.5, 8, ("X2", "VBNC", "D2F", "VSS")),
+    "SC2": ("nfet", 8, 0.15, 2, ("D2F", "MODET", "D2", "VSS")),
+
+    # PMOS SOURCES AND CASCODES
+    "MS1": ("pfet", 2, 0.5, 1, ("PC1A", "GP1L", "VDD", "VDD")),
+    "MS1F": ("pfet", 8, 0.5, 4, ("PC1B", "GP1LF", "VDD", "VDD")),
+    "MS2": ("pfet", 2, 0.5, 1, ("PC2A", "GP1R", "VDD", "VDD")),
+    "MS2F": ("pfet", 8, 0.5, 4, ("PC2B", "GP1RF", "VDD", "VDD")),
+    "MP1": ("pfet", 2, 0.5, 1, ("X1", "GPCL", "PC1A", "VDD")),
+    "MP1F": ("pfet", 8, 0.5, 4, ("X1", "GPCL", "PC1B", "VDD")),
+    "MP2": ("pfet", 2, 0.5, 1, ("X2", "GPCR", "PC2A", "VDD")),
+    "MP2F": ("pfet", 8, 0.5, 4, ("X2", "GPCR", "PC2B", "VDD")),
+
+    # SECOND STAGE
+    "MN2L": ("nfet", 6, 0.5, 3, ("OUTP", "X1", "VSS", "VSS")),
+    "MN2LF": ("nfet", 24, 0.5, 12, ("OUTP", "X1", "VSSF2", "VSS")),
+    "MN2R": ("nfet", 6, 0.5, 3, ("OUTN", "X2", "VSS", "VSS")),
+    "MN2RF": ("nfet", 24, 0.5, 12, ("OUTN", "X2", "VSSF2", "VSS")),
+    "MNCL": ("nfet", 4, 0.5, 2, ("OUTP", "CMO", "VSS", "VSS")),
+    "MNCLF": ("nfet", 16, 0.5, 8, ("OUTP", "CMO", "VSSF2", "VSS")),
+    "MNCR": ("nfet", 4, 0.5, 2, ("OUTN", "CMO", "VSS", "VSS")),
+    "MNCRF": ("nfet", 16, 0.5, 8, ("OUTN", "CMO", "VSSF2", "VSS")),
+    "SW2": ("nfet", 60, 0.15, 12, ("VSSF2", "MODET", "VSS", "VSS")),
+    "MP2L": ("pfet", 16, 0.5, 8, ("OUTP", "GP2L", "VDD", "VDD")),
+    "MP2LF": ("pfet", 64, 0.5, 32, ("OUTP", "GP2LF", "VDD", "VDD")),
+    "MP2R": ("pfet", 16, 0.5, 8, ("OUTN", "GP2R", "VDD", "VDD")),
+    "MP2RF": ("pfet", 64, 0.5, 32, ("OUTN", "GP2RF", "VDD", "VDD")),
+
+    # SLOW-MODE GATE SWITCHES
+    "GP1L": ("nfet", 1, 0.15, 1, ("GP1LF", "MODET", "GP1L", "VSS")),
+    "GU1L": ("pfet", 0.5, 0.15, 1, ("GP1LF", "MODET", "VDD", "VDD")),
+    "GP1R": ("nfet", 1, 0.15, 1, ("GP1RF", "MODET", "GP1R", "VSS")),
+    "GU1R": ("pfet", 0.5, 0.15, 1, ("GP1RF", "MODET", "VDD", "VDD")),
+    "GP2L": ("nfet", 4, 0.15, 1, ("GP2LF", "MODET", "GP2L", "VSS")),
+    "GU2L": ("pfet", 0.5, 0.15, 1, ("GP2LF", "MODET", "VDD", "VDD")),
+    "GP2R": ("nfet", 4, 0.15, 1, ("GP2RF", "MODET", "GP2R", "VSS")),
+    "GU2R": ("pfet", 0.5, 0.15, 1, ("GP2RF", "MODET", "VDD", "VDD")),
+
+    # MILLER COMPENSATION AND LINK CAPACITORS
+    "RZL": ("res", 1, 4.3, 1, ("X1", "ZL1", "VSS")),
+    "RSL": ("res", 1, 23, 1, ("ZL1", "ZL2", "VSS")),
+    "SNL": ("nfet", 4, 0.15, 1, ("ZL1", "MODET", "ZL2", "VSS")),
+    "SPL": ("pfet", 4, 0.15, 1, ("ZL1", "MODEC", "ZL2", "VDD")),
+    "CCL": ("mim", 5, 5, 15, ("ZL2", "OUTP")),
+    "RZR": ("res", 1, 4.3, 1, ("X2", "ZR1", "VSS")),
+    "RSR": ("res", 1, 23, 1, ("ZR1", "ZR2", "VSS")),
+    "SNR": ("nfet", 4, 0.15, 1, ("ZR1", "MODET", "ZR2", "VSS")),
+    "SPR": ("pfet", 4, 0.15, 1, ("ZR1", "MODEC", "ZR2", "VDD")),
+    "CCR": ("mim", 5, 5, 15, ("ZR2", "OUTN")),
+    "CAL": ("mim", 5, 5, 5, ("GP2L", "X1")),
+    "CAR": ("mim", 5, 5, 5, ("GP2R", "X2")),
+
+    # NMOS CASCODE BIAS
+    "MF": ("nfet", 7, 0.35, 1, ("VDD", "VCM", "TR", "VSS")),
+    "RD": ("res", 0.5, 54.6, 1, ("S2", "TR", "VSS")),
+    "MCR": ("nfet", 4, 0.5, 2, ("VBNC", "VBNC", "S2", "VSS")),
+    "CBN": ("mim", 5, 5, 2, ("VBNC", "VSS")),
 
     # NESTED BLOCK
-    "CLA": ("mim", 8.5, 8.5, ("INP", "GNA")),
-    "CLB": ("mim", 8.5, 8.5, ("INN", "GNB")),
-    "CLC": ("mim", 8.5, 8.5, ("INN", "GPA")),
-    "CLD": ("mim", 8.5, 8.5, ("INP", "GPB")),
-    "MNA": ("nfet", 20, 0.5, ("DPA", "GNA", "VSS", "VSS")),
-    "MDA": ("pfet", 20, 0.5, ("DPA", "DPA", "VDD", "VDD")),
-    "MNB": ("nfet", 20, 0.5, ("DPB", "GNB", "VSS", "VSS")),
-    "MDB": ("pfet", 20, 0.5, ("DPB", "DPB", "VDD", "VDD")),
-    "MPA": ("pfet", 20, 0.5, ("DNA", "GPA", "VDD", "VDD")),
-    "MEA": ("nfet", 20, 0.5, ("DNA", "DNA", "VSS", "VSS")),
-    "MPB": ("pfet", 20, 0.5, ("DNB", "GPB", "VDD", "VDD")),
-    "MEB": ("nfet", 20, 0.5, ("DNB", "DNB", "VSS", "VSS")),
-    "K1R": ("mim", 11, 11, ("DPA", "GP1R")),
-    "KCR": ("mim", 11, 11, ("DPA", "GPCR")),
-    "K2L": ("mim", 11, 11, ("DPA", "GP2L")),
-    "K1L": ("mim", 11, 11, ("DPB", "GP1L")),
-    "KCL": ("mim", 11, 11, ("DPB", "GPCL")),
-    "K2R": ("mim", 11, 11, ("DPB", "GP2R")),
-    "KTA": ("mim", 8.5, 8.5, ("DNA", "GTA")),
-    "KTB": ("mim", 8.5, 8.5, ("DNB", "GTB")),
-    "RNA": ("nfet", 2, 0.15, ("GNA", "PRT", "VBN", "VSS")),
-    "RNB": ("nfet", 2, 0.15, ("GNB", "PRT", "VBN", "VSS")),
-    "RPA": ("nfet", 2, 0.15, ("GPA", "PRT", "VBP", "VSS")),
-    "RPB": ("nfet", 2, 0.15, ("GPB", "PRT", "VBP", "VSS")),
-    "R1L": ("nfet", 2, 0.15, ("GP1L", "PRT", "VBP", "VSS")),
-    "R1R": ("nfet", 2, 0.15, ("GP1R", "PRT", "VBP", "VSS")),
-    "RCL": ("nfet", 2, 0.15, ("GPCL", "PRT", "VBPC", "VSS")),
-    "RCR": ("nfet", 2, 0.15, ("GPCR", "PRT", "VBPC", "VSS")),
-    "R2L": ("nfet", 2, 0.15, ("GP2L", "PRT", "VBP", "VSS")),
-    "R2R": ("nfet", 2, 0.15, ("GP2R", "PRT", "VBP", "VSS")),
-    "RTA": ("nfet", 2, 0.15, ("GTA", "PRT", "VBN", "VSS")),
-    "RTB": ("nfet", 2, 0.15, ("GTB", "PRT", "VBN", "VSS")),
+    "CLA": ("mim", 5, 5, 2, ("INP", "GNA")),
+    "CLB": ("mim", 5, 5, 2, ("INN", "GNB")),
+    "CLC": ("mim", 5, 5, 1, ("INN", "GPA")),
+    "CLD": ("mim", 5, 5, 1, ("INP", "GPB")),
+    "MNA": ("nfet", 4, 0.5, 2, ("DPA", "GNA", "VSS", "VSS")),
+    "MNAF": ("nfet", 16, 0.5, 8, ("DPA", "GNA", "VSSFN", "VSS")),
+    "MDA": ("pfet", 2, 0.5, 1, ("DPA", "DPA", "VDD", "VDD")),
+    "MDAF": ("pfet", 8, 0.5, 4, ("DPA", "DPA", "VDDFN", "VDD")),
+    "MNB": ("nfet", 4, 0.5, 2, ("DPB", "GNB", "VSS", "VSS")),
+    "MNBF": ("nfet", 16, 0.5, 8, ("DPB", "GNB", "VSSFN", "VSS")),
+    "MDB": ("pfet", 2, 0.5, 1, ("DPB", "DPB", "VDD", "VDD")),
+    "MDBF": ("pfet", 8, 0.5, 4, ("DPB", "DPB", "VDDFN", "VDD")),
+    "MPA": ("pfet", 2, 0.5, 1, ("DNA", "GPA", "VDD", "VDD")),
+    "MPAF": ("pfet", 8, 0.5, 4, ("DNA", "GPA", "VDDFN", "VDD")),
+    "MEA": ("nfet", 4, 0.5, 2, ("DNA", "DNA", "VSS", "VSS")),
+    "MEAF": ("nfet", 16, 0.5, 8, ("DNA", "DNA", "VSSFN", "VSS")),
+    "MPB": ("pfet", 2, 0.5, 1, ("DNB", "GPB", "VDD", "VDD")),
+    "MPBF": ("pfet", 8, 0.5, 4, ("DNB", "GPB", "VDDFN", "VDD")),
+    "MEB": ("nfet", 4, 0.5, 2, ("DNB", "DNB", "VSS", "VSS")),
+    "MEBF": ("nfet", 16, 0.5, 8, ("DNB", "DNB", "VSSFN", "VSS")),
+    "SWN": ("nfet", 10, 0.15, 2, ("VSSFN", "MODET", "VSS", "VSS")),
+    "SWP": ("pfet", 20, 0.15, 4, ("VDDFN", "MODEC", "VDD", "VDD")),
+    "K1R": ("mim", 5, 5, 2, ("DPA", "GP1R")),
+    "KCR": ("mim", 5, 5, 2, ("DPA", "GPCR")),
+    "K2L": ("mim", 5, 5, 2, ("DPA", "GP2L")),
+    "K1L": ("mim", 5, 5, 2, ("DPB", "GP1L")),
+    "KCL": ("mim", 5, 5, 2, ("DPB", "GPCL")),
+    "K2R": ("mim", 5, 5, 2, ("DPB", "GP2R")),
+    "KTA": ("mim", 5, 5, 2, ("DNA", "GTA")),
+    "KTB": ("mim", 5, 5, 2, ("DNB", "GTB")),
+    "RGNA": ("nfet", 2, 0.15, 1, ("GNA", "PRT", "VBN", "VSS")),
+    "RGNB": ("nfet", 2, 0.15, 1, ("GNB", "PRT", "VBN", "VSS")),
+    "RGPA": ("nfet", 2, 0.15, 1, ("GPA", "PRT", "VBP", "VSS")),
+    "RGPB": ("nfet", 2, 0.15, 1, ("GPB", "PRT", "VBP", "VSS")),
+    "RGP1L": ("nfet", 2, 0.15, 1, ("GP1L", "PRT", "VBP", "VSS")),
+    "RGP1R": ("nfet", 2, 0.15, 1, ("GP1R", "PRT", "VBP", "VSS")),
+    "RGPCL": ("nfet", 2, 0.15, 1, ("GPCL", "PRT", "VBPC", "VSS")),
+    "RGPCR": ("nfet", 2, 0.15, 1, ("GPCR", "PRT", "VBPC", "VSS")),
+    "RGP2L": ("nfet", 0.42, 1, 1, ("GP2L", "PRT", "VBP", "VSS")),
+    "RGP2R": ("nfet", 0.42, 1, 1, ("GP2R", "PRT", "VBP", "VSS")),
+    "RGTA": ("nfet", 2, 0.15, 1, ("GTA", "PRT", "VBN", "VSS")),
+    "RGTB": ("nfet", 2, 0.15, 1, ("GTB", "PRT", "VBN", "VSS")),
 }
-PORTS = "VDD VSS INP INN OUTP OUTN X1 X2 CMO CMT VBN VBP VBPC VBNC PRT MODET MODEC".split()
+PORTS = "VDD VSS INP INN OUTP OUTN X1 X2 CMO CMT VCM VBN VBP VBPC VBNC TR PRT MODET MODEC".split()
+PROBES = "TAIL D1 D2 PC1A PC1B PC2A PC2B GP1L GP1R GPCL GPCR GP2L GP2R GTA GTB GNA GNB GPA GPB".split()
+SCHEMATIC = [Path(__file__).resolve().parent.parent / "spice" / name for name in ("ota.spice", "nested.spice")]
 
 # PLACEMENT PLAN
 # Transistor rows from the bottom up, each a list of strips from left to right. A strip is
 # (finger width, fingers) on one diffusion, "-" being a dummy and "M1*2" two fingers, or (None, name)
-# for a resistor. A cap array lists its columns from left to right, "K1L/KCL" being a column with K1L
-# next to the transistors and KCL beyond it. The bottom array faces up and the top array faces down.
+# for a resistor, "~RSR" drawing it end for end. Neighbouring diffusions share their body tap. A device
+# may be split over several strips, and every finger must be w/nf wide. A cap array lists its columns
+# from left to right, "CAL/CCL" being a column with CAL next to the transistors and CCL beyond it. The
+# bottom array faces up and the top array faces down.
 ROWS = [
-    ("n", [(1, "MB3"), (5, "MEA*2 MNA*4 MEA*2"), (2, "R1L R2L"), (2, "RCL"), (2, "RNA RTA"), (2, "RPB RPA"), (2, "SB"),
-           (2, "RTB RNB"), (2, "RCR"), (2, "R2R R1R"), (5, "MEB*2 MNB*4 MEB*2"), (1, "MB4")]),
-    ("n", [(None, "RSL"), (None, "RZL"), (None, "RZR"), (None, "RSR")]),
-    ("n", [(5, "MNCL*3 MN2L*24 MNCL*3"), (5, "SNL*2"), (5, "SNR*2"), (5, "MNCR*3 MN2R*24 MNCR*3")]),
-    ("n", [(5, "MC1*4"), (5, "MTA MT*2 MTB*2 MT*2 MTA"), (5, "- M1*2 M2*4 M1*4 M2*4 M1*2 -"), (5, "MC2*4"), (5, "MB1"),
-           (1, "MB2")]),
-    ("p", [(10, "MP2L*15"), (10, "MDB MPB*2 MDB"), (10, "MC3*2"), (10, "SPL"), (5, "- MC5*2 MC6*4 MC5*2 -"),
-           (10, "SPR"), (10, "MC4*2"), (10, "MPA MDA*2 MPA"), (10, "MP2R*15")]),
+    ("n", [(2, "MEB MEBF*8 MEB MNB MNBF*8 MNB"), (2, "RGNB RGTB"), (2, "RGPB"), (2, "RGPCL"), (2, "RGP1L"),
+           (0.42, "RGP2L"), (5, "SWN*2"), (0.42, "RGP2R"), (2, "RGP1R"), (2, "RGPCR"), (2, "RGPA"), (2, "RGTA RGNA"),
+           (2, "MNA MNAF*8 MNA MEA MEAF*8 MEA")]),
+    ("p", [(0.5, "GU2L"), (4, "SPL"), (5, "SWP*2"), (0.5, "GU1L"), (2, "MDBF*4 MDB MPB MPBF*4"), (2, "MP1 MP1F*4"),
+           (2, "- MS1F*2 MS2F*2 -"), (2, "- MS1 MS2 -"), (2, "- MS2F*2 MS1F*2 -"), (2, "MP2F*4 MP2"),
+           (2, "MPAF*4 MPA MDA MDAF*4"), (0.5, "GU1R"), (5, "SWP*2"), (4, "SPR"), (0.5, "GU2R")]),
+    ("n", [(2, "MT MTF*4 MTBF*4 MTB"), (4, "SC1*2"), (2, "MC1 MC1F*8 MC1"), (7, "MF"),
+           (7, "- ML1*6 M1*2 M2*4 M1*2 ML2*6 -"), (4, "SW1*2"), (2, "MC2 MC2F*8 MC2"), (4, "SC2*2"),
+           (2, "MTA MTAF*4 MTF*4 MT")]),
+    ("n", [(1, "GP1L"), (4, "GP2L"), (4, "SNL"), (2, "MNCL MN2L*3 MNCL MN2LF*6 MNCLF*8 MN2LF*6"), (5, "SW2*12"),
+           (2, "MN2RF*6 MNCRF*8 MN2RF*6 MNCR MN2R*3 MNCR"), (4, "SNR"), (4, "GP2R"), (1, "GP1R")]),
+    ("n", [(None, "RD"), (2, "MCR*2")]),
+    ("n", [(None, "RZL"), (None, "RSL"), (None, "~RSR"), (None, "~RZR")]),
+    ("p", [(2, "MP2LF*16 MP2L*4"), (2, "MP2L*4 MP2LF*16"), (2, "MP2RF*16 MP2R*4"), (2, "MP2R*4 MP2RF*16")]),
 ]
-CAPS_BOTTOM = "K1L/KCL CAL/CAL CLA/CLD KTA/KTB CLB/CLC CAR/CAR K1R/KCR"
-CAPS_TOP = "K2L/K2L CCL/CCL*2 CCR/CCR*2 K2R/K2R"
+CAPS_BOTTOM = "K1L/K1L KCL/KCL KTB/KTB CLB/CLB CLD K2R/K2R K2L/K2L CLC CLA/CLA KTA/KTA KCR/KCR K1R/K1R"
+CAPS_TOP = "CAL/CCL/CCL/CCL*5 CBN/CBN CAR/CCR/CCR/CCR*5"
+
+# Nets that face each other across the middle, routed as pairs
+MIRROR = """X1/X2 D1/D2 D1F/D2F PC1A/PC2A PC1B/PC2B GP1L/GP1R GP1LF/GP1RF GPCL/GPCR GP2L/GP2R GP2LF/GP2RF OUTP/OUTN
+    ZL1/ZR1 ZL2/ZR2 INP/INN GNA/GNB GPA/GPB DPA/DPB DNA/DNB GTA/GTB"""
 
 # RULES
 GRID = 5                        # nm
@@ -196,12 +266,14 @@ def contact_column(cv, x, y1, y2):
 
 # DEVICES
 
-def mos(cv, kind, width, fingers, body):
+def mos(cv, kind, width, fingers, body, taps=None):
     """Fingers [(gate, left net, right net, length)] on one diffusion from y=0, with a body tap at x=0
-    and another at the far end. Gates meet in bars under the diffusion. Returns the pins
-    [(net, x, lower end of met1)] that leave upwards and those that leave downwards."""
+    and another at the far end. taps gives the height of each tap, None for a left tap that the strip
+    before has drawn, and whether the right one is shared. Gates meet in bars under the diffusion.
+    Returns the pins [(net, x, lower end of met1)] that leave upwards and those that leave downwards."""
     up, down = [], []
     implant, other = ("nsdm", "psdm") if kind == "n" else ("psdm", "nsdm")
+    first, last, shared = taps or (width, width, False)
     left = TAP + TAP_GAP
     edges, x = [], left + SD
     for *_, length in fingers:
@@ -212,11 +284,14 @@ def mos(cv, kind, width, fingers, body):
     cv.rect(implant, left - TAP_GAP / 2, -0.125, right + TAP_GAP / 2, width + 0.125)
 
     # TAPS
-    cv.rect(other, -0.125, -0.125, TAP + TAP_GAP / 2, width + 0.125)
-    cv.rect(other, right + TAP_GAP / 2, -0.125, right + TAP_GAP + TAP + 0.125, width + 0.125)
-    for start in (0, right + TAP_GAP):
-        cv.rect("tap", start, 0, start + TAP, width)
-        up.append((body, start + TAP / 2, contact_column(cv, start + TAP / 2, 0, width)))
+    if first is not None:
+        cv.rect(other, -0.125, -0.125, TAP + TAP_GAP / 2, first + 0.125)
+        cv.rect("tap", 0, 0, TAP, first)
+        up.append((body, TAP / 2, contact_column(cv, TAP / 2, 0, first)))
+    start = right + TAP_GAP
+    cv.rect(other, right + TAP_GAP / 2, -0.125, start + TAP + (TAP_GAP / 2 if shared else 0.125), last + 0.125)
+    cv.rect("tap", start, 0, start + TAP, last)
+    up.append((body, start + TAP / 2, contact_column(cv, start + TAP / 2, 0, last)))
 
     # SOURCES AND DRAINS
     nets = [fingers[0][1]] + [finger[2] for finger in fingers]
@@ -283,7 +358,7 @@ def mim_array(devices, text):
     for c, column in enumerate(columns):
         y = 0.0
         for k, name in enumerate(column):
-            _, w, l, (top, bottom) = devices[name]
+            _, w, l, _, (top, bottom) = devices[name]
             if k:
                 y += MIM_SHARED if grid[c, k - 1][5] == bottom else MIM_APART
             grid[c, k] = [0.0, y, w, l, top, bottom]
@@ -419,11 +494,13 @@ class Strip:
     """One diffusion of fingers or one resistor, drawn from its lower left corner."""
 
     def __init__(self, devices, kind, width, text):
-        self.devices, self.kind = devices, kind
+        self.devices, self.kind, self.taps = devices, kind, None
         if width is None:
-            model, self.height, self.length, self.ends = devices[text]
+            name = text.lstrip("~")
+            model, self.height, self.length, _, nets = devices[name]
             if model != "res":
-                raise ValueError(f"{text} is a {model}, not a resistor")
+                raise ValueError(f"{name} is a {model}, not a resistor")
+            self.ends = nets[:2] if name == text else nets[1::-1]
             self.fingers = None
             self.footprint = 2 * RES_MARGIN + 2 * HEAD + self.length
         else:
@@ -441,7 +518,7 @@ class Strip:
         for flip in (True, False):
             regions = []
             for name in real:
-                d, _, s, _ = self.devices[name][3]
+                d, _, s, _ = self.devices[name][4]
                 pair = (s, d) if flip else (d, s)
                 if regions:
                     pair = next((p for p in (pair, pair[::-1]) if p[0] == regions[-1]), None)
@@ -460,9 +537,9 @@ class Strip:
             if name == "-":
                 fingers.append((regions[index], regions[index], regions[index], length))
             else:
-                fingers.append((self.devices[name][3][1], regions[index], regions[index + 1], length))
+                fingers.append((self.devices[name][4][1], regions[index], regions[index + 1], length))
                 index += 1
-        bodies = {self.devices[name][3][3] for name in real}
+        bodies = {self.devices[name][4][3] for name in real}
         if len(bodies) != 1:
             raise ValueError(f"the fingers {' '.join(names)} have their bodies on {sorted(bodies)}")
         return fingers, bodies.pop()
@@ -470,12 +547,12 @@ class Strip:
     def draw(self, cv):
         if self.fingers is None:
             return resistor(cv, self.height, self.length, self.ends), []
-        return mos(cv, self.kind, self.height, self.fingers, self.body)
+        return mos(cv, self.kind, self.height, self.fingers, self.body, self.taps)
 
 
 # ROUTING
 
-def allocate(pins, channels, middles, arrays, top, extent):
+def allocate(pins, channels, middles, arrays, top, extent, mirror):
     """Trunk positions: the capacitors' pins within their plates, then one trunk for every other
     net on more than one track. Returns None where the lane wires of the two arrays collide."""
     trunks = []
@@ -492,53 +569,104 @@ def allocate(pins, channels, middles, arrays, top, extent):
                 wanted = snap(offset + pin[1])
                 span = (wanted, wanted)
             trunks.append({"net": net, "x": wanted, "low": low, "high": high, "range": span, "cap": (side, number)})
+    # One trunk of a net spans all its tracks, and the net's other capacitor pins stop at its nearest track.
+    for net in {trunk["net"] for trunk in trunks}:
+        mine = [trunk for trunk in trunks if trunk["net"] == net]
+        main = min(mine, key=lambda t: (abs(min(max(middles[net], t["range"][0]), t["range"][1]) - middles[net]), t["cap"]))
+        for trunk in mine:
+            if trunk is not main:
+                trunk["low"], trunk["high"] = (max(channels[net]), top) if trunk["cap"][0] else (-1, min(channels[net]))
     for net, used in channels.items():
         if len(used) > 1 and not any(trunk["net"] == net for trunk in trunks):
             trunks.append({"net": net, "x": middles[net], "low": min(used), "high": max(used),
                            "range": (-extent, extent), "cap": None})
-    done = []
-    for trunk in sorted(trunks, key=lambda t: (t["range"][0] < t["range"][1], t["cap"] is None, t["low"] - t["high"])):
-        for step in range(int(4 * extent / 0.05)):
-            x = snap(trunk["x"] + (step + 1) // 2 * 0.05 * (-1) ** step)
-            if trunk["range"][0] <= x <= trunk["range"][1] and all(
-                    abs(x - other["x"]) > TRUNK_PITCH - 1e-6 or other["high"] < trunk["low"] or other["low"] > trunk["high"]
-                    for other in done):
-                break
+    def free(trunk, x, placed):
+        return trunk["range"][0] <= x <= trunk["range"][1] and all(
+            abs(x - other["x"]) > TRUNK_PITCH - 1e-6 or other["high"] < trunk["low"] or other["low"] > trunk["high"]
+            for other in placed)
+
+    def near(trunk, x):
+        return snap(min(max(x, trunk["range"][0]), trunk["range"][1]))
+
+    # A net and its mirror net take x and -x together where both are free.
+    queue, done = sorted(trunks, key=lambda t: (t["range"][0] < t["range"][1], t["cap"] is None, t["low"] - t["high"])), []
+    while queue:
+        trunk = queue.pop(0)
+        twins = [t for t in queue if t["net"] == mirror.get(trunk["net"]) and (t["cap"] or (None,))[0] ==
+                 (trunk["cap"] or (None,))[0]]
+        twin = min(twins, key=lambda t: abs(near(t, -trunk["x"]) + trunk["x"]), default=None)
+        for partner in ([twin, None] if twin else [None]):
+            for step in range(int(4 * extent / 0.05)):
+                x = snap(trunk["x"] + (step + 1) // 2 * 0.05 * (-1) ** step)
+                if not free(trunk, x, done):
+                    continue
+                if partner is None or free(partner, near(partner, -x), done + [dict(trunk, x=x)]):
+                    break
+            else:
+                continue
+            break
         else:
             if trunk["cap"] and trunk["range"][0] == trunk["range"][1]:
                 return None
             raise ValueError(f"no room for a trunk of {trunk['net']}")
         trunk["x"] = x
         done.append(trunk)
+        if partner:
+            queue.remove(partner)
+            partner["x"] = near(partner, -x)
+            done.append(partner)
     return trunks
 
 
-def build(cell, devices, rows, caps, ports):
+def build(cell, devices, rows, caps, mirror, labels):
     """Draws the rows between the bottom and top cap arrays. Every pin drops onto a met2 track of its
     net along its row: up from sources, drains and taps, down from gates. Met3 trunks join a net's
     tracks across the rows, and a capacitor's pin is itself a trunk."""
     cv = Canvas(cell)
 
     # PLAN AGAINST THE TABLE
-    drawn = defaultdict(float)
+    fingers, units = defaultdict(list), defaultdict(int)
     for _, row in rows:
         for width, text in row:
             for name in expand(text):
-                drawn[name] += width or devices[name][1]
-    for name, (model, w, _, _) in devices.items():
-        if model != "mim" and abs(drawn[name] - w) > 1e-6:
-            raise ValueError(f"{name}: the plan draws w={drawn[name]:g} and the table has w={w:g}")
+                if name != "-":
+                    fingers[name.lstrip("~")].append(width)
+    for text in caps:
+        for column in expand(text):
+            for name in column.split("/"):
+                units[name] += 1
+    unknown = sorted((set(fingers) | set(units)) - set(devices))
+    if unknown:
+        raise ValueError(f"the plan places {', '.join(unknown)}, which the table lacks")
+    for name, (model, w, _, nf, _) in devices.items():
+        if model == "mim" and units[name] != nf:
+            raise ValueError(f"{name}: the plan places {units[name]} units and the table has {nf}")
+        if model == "res" and fingers[name] != [None]:
+            raise ValueError(f"{name}: the plan draws it {len(fingers[name])} times, and a resistor is drawn once")
+        widths = fingers[name]
+        if model.endswith("fet") and (len(widths) != nf or any(abs(width - w / nf) > 1e-6 for width in widths)):
+            drawn = ", ".join(f"{widths.count(width)} of {width:g} um" for width in sorted(set(widths)))
+            raise ValueError(f"{name}: the plan draws fingers {drawn or 'none'} and the table has {nf} of {w / nf:g} um")
 
     # STRIPS ALONG THE ROWS
     placed = []
     for kind, row in rows:
         strips = [Strip(devices, kind, width, text) for width, text in row]
-        span = sum(strip.footprint for strip in strips) + STRIP_GAP * (len(strips) - 1)
-        x, here = snap(-span / 2), []
-        for strip in strips:
+        x, here = 0.0, []
+        for number, strip in enumerate(strips):
+            before = strips[number - 1] if number else None
+            after = strips[number + 1] if number + 1 < len(strips) else None
+            joined = strip.fingers and before and before.fingers and before.body == strip.body
+            if strip.fingers:
+                shares = bool(after and after.fingers and after.body == strip.body)
+                strip.taps = (None if joined else strip.height, max(strip.height, after.height) if shares else strip.height,
+                              shares)
+            if number:
+                x = snap(x - TAP if joined else x + STRIP_GAP)
             here.append((x, strip))
-            x = snap(x + strip.footprint + STRIP_GAP)
-        placed.append((kind, here, snap(-span / 2), x - STRIP_GAP))
+            x = snap(x + strip.footprint)
+        left = snap(-x / 2)
+        placed.append((kind, [(snap(left + start), strip) for start, strip in here], left, snap(left + x)))
     pins = []  # (channel, net, x, lower end of its met1 above the row base, row)
     for index, (_, here, _, _) in enumerate(placed):
         for x, strip in here:
@@ -564,7 +692,7 @@ def build(cell, devices, rows, caps, ports):
     # bottom array's, shift the top array by a trunk pitch and try again.
     for shift in (0, 0.8, -0.8, 1.6, -1.6, 2.4, -2.4):
         arrays[1] = arrays[1][:2] + (snap(arrays[1][2] + shift),)
-        trunks = allocate(pins, channels, middles, arrays, top, extent)
+        trunks = allocate(pins, channels, middles, arrays, top, extent, mirror)
         if trunks:
             break
         arrays[1] = arrays[1][:2] + (snap(arrays[1][2] - shift),)
@@ -580,15 +708,26 @@ def build(cell, devices, rows, caps, ports):
             if c == channel:
                 xs[net].append(x)
         for trunk in trunks:
-            if trunk["net"] in xs:
+            if trunk["net"] in xs and trunk["low"] <= channel <= trunk["high"]:
                 xs[trunk["net"]].append(trunk["x"])
-        ends = []
-        for net, where in sorted(xs.items(), key=lambda item: min(item[1])):
-            x1, x2 = snap(min(where) - 0.25), snap(max(where) + 0.25)
-            index = next((n for n, end in enumerate(ends) if end + 0.3 <= x1), len(ends))
-            ends[index:index + 1] = [x2]
-            tracks[channel, net] = (x1, x2, index)
-        depth[channel] = len(ends)
+        # Mirrored nets take one track level between them, so that their wires see the same neighbours.
+        spans = {net: (snap(min(where) - 0.25), snap(max(where) + 0.25)) for net, where in xs.items()}
+        levels = []
+        for net in sorted(spans, key=lambda net: spans[net]):
+            if (channel, net) in tracks:
+                continue
+            group = [net]
+            twin = mirror.get(net)
+            if twin in spans and (spans[twin][1] + 0.3 <= spans[net][0] or spans[net][1] + 0.3 <= spans[twin][0]):
+                group.append(twin)
+            index = next((n for n, taken in enumerate(levels + [[]]) if all(
+                b2 + 0.3 <= a1 or a2 + 0.3 <= b1 for a1, a2 in (spans[g] for g in group) for b1, b2 in taken)), None)
+            if index == len(levels):
+                levels.append([])
+            for member in group:
+                levels[index].append(spans[member])
+                tracks[channel, member] = (*spans[member], index)
+        depth[channel] = len(levels)
 
     # HEIGHTS AND WELLS
     bottom = max((y + l for _, y, _, l in arrays[0][0]), default=0)
@@ -623,40 +762,96 @@ def build(cell, devices, rows, caps, ports):
     for (channel, net), (x1, x2, index) in tracks.items():
         y = level[channel, index]
         cv.rect("met2", x1, y - TRACK / 2, x2, y + TRACK / 2)
-        heights[net].append(y)
+        heights[net].append((channel, y))
 
     # TRUNKS AND CAPACITORS
     for trunk in trunks:
-        ys = heights[trunk["net"]]
-        for y in ys:
+        trunk["ys"] = sorted(y for channel, y in heights[trunk["net"]] if trunk["low"] <= channel <= trunk["high"])
+        for y in trunk["ys"]:
             via(cv, trunk["x"], y, "met2", "met3", wide="x")
         if trunk["cap"] is None:
-            cv.rect("met3", trunk["x"] - TRUNK / 2, min(ys) - 0.3, trunk["x"] + TRUNK / 2, max(ys) + 0.3)
+            cv.rect("met3", trunk["x"] - TRUNK / 2, trunk["ys"][0] - 0.3, trunk["x"] + TRUNK / 2, trunk["ys"][-1] + 0.3)
     for side, (units, plates, offset) in enumerate(arrays):
         mine = sorted((t for t in trunks if t["cap"] and t["cap"][0] == side), key=lambda t: t["cap"][1])
         xs = [t["x"] - offset for t in mine]
         if side:
-            reaches = [min(heights[t["net"]]) - 0.3 - ceiling for t in mine]
+            reaches = [t["ys"][0] - 0.3 - ceiling for t in mine]
             draw_mim(cv.at(offset, ceiling), units, plates, xs, reaches)
         else:
-            reaches = [bottom - max(heights[t["net"]]) - 0.3 for t in mine]
+            reaches = [bottom - t["ys"][-1] - 0.3 for t in mine]
             draw_mim(cv.at(offset, bottom, mirror=True), units, plates, xs, reaches)
 
-    # PORT LABELS
-    for net in ports:
+    # LABELS
+    for net in labels:
         trunk = next((t for t in trunks if t["net"] == net), None)
         if trunk:
-            cv.text("met3", net, trunk["x"], heights[net][0])
+            cv.text("met3", net, trunk["x"], trunk["ys"][0])
         else:
             channel = next(c for c, n in tracks if n == net)
             x1, _, index = tracks[channel, net]
             cv.text("met2", net, x1 + 0.15, level[channel, index])
 
 
+# SCHEMATIC
+
+def schematic(paths, top="goaz_ota"):
+    """The devices of the top cell as the table lists them, read from its SPICE files."""
+    circuits, body = {}, None
+    for path in paths:
+        for line in re.sub(r"\n\+", " ", path.read_text()).splitlines():
+            words = line.split("$")[0].split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                body = circuits[words[1]] = (words[2:], [])
+            elif words[0].lower() == ".ends":
+                body = None
+            elif body and words[0][0] in "xX":
+                body[1].append(words)
+    models = {"nfet_01v8": "nfet", "pfet_01v8": "pfet", "res_high_po": "res", "cap_mim_m3_1": "mim"}
+    found = {}
+
+    def walk(name, nets):
+        for words in circuits[name][1]:
+            model = next(word for word in reversed(words) if "=" not in word)
+            ends = [nets.get(word, word) for word in words[1:words.index(model)]]
+            if model in circuits:
+                walk(model, dict(zip(circuits[model][0], ends)))
+                continue
+            values = dict(word.lower().split("=") for word in words if "=" in word)
+            kind = models[model.removeprefix("sky130_fd_pr__")]
+            device = words[0][1:]
+            if kind == "mim":
+                device = device.rstrip("0123456789")
+                if device in found:
+                    found[device][3] += 1
+                    continue
+            found[device] = [kind, float(values["w"]), float(values["l"]), int(values.get("nf", 1)), tuple(ends)]
+
+    walk(top, {})
+    return {name: tuple(entry) for name, entry in found.items()}
+
+
+def check(devices, paths):
+    """Stops on any difference between the table and the schematic, naming the schematic's entry."""
+    wanted = schematic(paths)
+    faults = [f"{name} is in the table but not in the schematic" for name in devices if name not in wanted]
+    for name, entry in wanted.items():
+        if name not in devices:
+            faults.append(f"{name} is missing from the table; the schematic has {entry}")
+        elif any(abs(a - b) > 1e-9 if isinstance(a, float) else a != b for a, b in zip(entry, devices[name])):
+            faults.append(f"{name} differs; the schematic has {entry}")
+    if faults:
+        raise ValueError("the device table does not follow the schematic:\n  " + "\n  ".join(faults))
+
+
 def main(path):
+    check(DEVICES, SCHEMATIC)
     layout = db.Layout()
     layout.dbu = 0.001
-    build(layout.create_cell("goaz_ota"), DEVICES, ROWS, (CAPS_BOTTOM, CAPS_TOP), PORTS)
+    pairs = [word.split("/") for word in MIRROR.split()]
+    mirror = {a: b for pair in pairs for a, b in (pair, pair[::-1])}
+    build(layout.create_cell("goaz_ota"), DEVICES, ROWS, (CAPS_BOTTOM, CAPS_TOP), mirror, PORTS + PROBES)
     layout.write(path)
 
 
