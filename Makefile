@@ -17,7 +17,7 @@ phases:
 # DRAWN OP-AMP CORE
 layout: build/gds/goaz_ota.gds
 
-build/gds/goaz_ota.gds: layout/goaz_ota.py
+build/gds/goaz_ota.gds: layout/goaz_ota.py spice/ota.spice spice/nested.spice
 	mkdir -p build/gds
 	$(KLAYOUT_PYTHON) layout/goaz_ota.py $@
 

@@ -351,7 +351,7 @@ def resistor(cv, width, length, ends):
 def mim_array(devices, text):
     """Places cap_mim_m3_1 units in columns from x=0, each column from y=0 outwards. Neighbouring
     units on one net share a plate. Returns the units [(x, y, w, l)], the plates
-    [(layer, net, box, pin, units)] and the width. A plate on the units at y=0 gets a pin straight
+    [(layer, net, met3 shapes, pin, units)] and the width. A plate on the units at y=0 gets a pin straight
     below them; another leaves through a met4 lane beside its column, towards the middle."""
     columns = [word.split("/") for word in expand(text)]
     grid = {}
@@ -381,10 +381,6 @@ def mim_array(devices, text):
                     parent[root(other)] = root((c, k))
         for key in grid:
             groups.setdefault((layer, root(key)), []).append(key)
-    for (layer, _), keys in groups.items():
-        cs, ks = {c for c, _ in keys}, {k for _, k in keys}
-        if len(keys) != len(cs) * len(ks) or max(cs) - min(cs) + 1 != len(cs) or max(ks) - min(ks) + 1 != len(ks):
-            raise ValueError(f"the units {sorted(keys)} on one {layer} plate do not form a rectangle")
 
     # LANES
     # A bottom plate takes the slot next to its column, because its met3 tab must keep MIM_CLEAR
@@ -413,11 +409,20 @@ def mim_array(devices, text):
             grid[c, k][0] = x
         x += grid[c, 0][2]
 
+    # A plate need not be a rectangle. Its met3 is each unit's with the gaps between neighbours filled.
     plates = []
     for (layer, _), keys in groups.items():
         cells = [tuple(grid[key][:4]) for key in sorted(keys)]
         box = (min(u[0] for u in cells), min(u[1] for u in cells), max(u[0] + u[2] for u in cells),
                max(u[1] + u[3] for u in cells))
+        shapes = []
+        for c, k in keys:
+            right, up, across = (c + 1, k), (c, k + 1), (c + 1, k + 1)
+            for block in ([(c, k)], [(c, k), up], [(c, k), right], [(c, k), right, up, across]):
+                if all(key in keys for key in block):
+                    units = [grid[key] for key in block]
+                    shapes.append((min(u[0] for u in units), min(u[1] for u in units), max(u[0] + u[2] for u in units),
+                                   max(u[1] + u[3] for u in units)))
         net = grid[keys[0]][5 if layer == "met3" else 4]
         if min(k for _, k in keys) == 0:
             pin = ("direct", sorted((u[0], u[0] + u[2]) for u, (_, k) in zip(cells, sorted(keys)) if k == 0))
@@ -425,10 +430,10 @@ def mim_array(devices, text):
             (_, side), wires = next((place, wires) for place, wires in lanes.items() if any(w[1] is keys for w in wires))
             slot = [w[1] is keys for w in wires].index(True)
             edge = box[2] if side > 0 else box[0]
-            lowest = min(cells, key=lambda u: (u[1], -side * u[0]))
-            attach = box[1] + 0.7 if layer == "met3" else snap(lowest[1] + lowest[3] / 2)
+            lowest = min((u for u in cells if (u[0] + u[2] if side > 0 else u[0]) == edge), key=lambda u: u[1])
+            attach = lowest[1] + 0.7 if layer == "met3" else snap(lowest[1] + lowest[3] / 2)
             pin = ("lane", snap(edge + side * (0.35 + slot * 0.8)), attach, edge)
-        plates.append((layer, net, box, pin, cells))
+        plates.append((layer, net, shapes, pin, cells))
     return [tuple(unit[:4]) for unit in grid.values()], plates, x
 
 
@@ -437,9 +442,10 @@ def draw_mim(cv, units, plates, pins, reaches):
     for x, y, w, l in units:
         cv.rect("capm", x, y, x + w, y + l)
     island = -MIM_CLEAR - 0.4
-    for (layer, _, (x1, y1, x2, y2), pin, cells), x, reach in zip(plates, pins, reaches):
+    for (layer, _, shapes, pin, cells), x, reach in zip(plates, pins, reaches):
         if layer == "met3":
-            cv.rect("met3", x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2)
+            for x1, y1, x2, y2 in shapes:
+                cv.rect("met3", x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2)
             if pin[0] == "direct":
                 cv.rect("met3", x - TRUNK / 2, reach, x + TRUNK / 2, -0.2)
                 continue
@@ -572,7 +578,8 @@ def allocate(pins, channels, middles, arrays, top, extent, mirror):
     # One trunk of a net spans all its tracks, and the net's other capacitor pins stop at its nearest track.
     for net in {trunk["net"] for trunk in trunks}:
         mine = [trunk for trunk in trunks if trunk["net"] == net]
-        main = min(mine, key=lambda t: (abs(min(max(middles[net], t["range"][0]), t["range"][1]) - middles[net]), t["cap"]))
+        main = min(mine, key=lambda t: (abs(min(max(middles[net], t["range"][0]), t["range"][1]) - middles[net]),
+                                        t["cap"]))
         for trunk in mine:
             if trunk is not main:
                 trunk["low"], trunk["high"] = (max(channels[net]), top) if trunk["cap"][0] else (-1, min(channels[net]))
@@ -589,7 +596,8 @@ def allocate(pins, channels, middles, arrays, top, extent, mirror):
         return snap(min(max(x, trunk["range"][0]), trunk["range"][1]))
 
     # A net and its mirror net take x and -x together where both are free.
-    queue, done = sorted(trunks, key=lambda t: (t["range"][0] < t["range"][1], t["cap"] is None, t["low"] - t["high"])), []
+    queue = sorted(trunks, key=lambda t: (t["range"][0] < t["range"][1], t["cap"] is None, t["low"] - t["high"]))
+    done = []
     while queue:
         trunk = queue.pop(0)
         twins = [t for t in queue if t["net"] == mirror.get(trunk["net"]) and (t["cap"] or (None,))[0] ==
@@ -646,7 +654,8 @@ def build(cell, devices, rows, caps, mirror, labels):
         widths = fingers[name]
         if model.endswith("fet") and (len(widths) != nf or any(abs(width - w / nf) > 1e-6 for width in widths)):
             drawn = ", ".join(f"{widths.count(width)} of {width:g} um" for width in sorted(set(widths)))
-            raise ValueError(f"{name}: the plan draws fingers {drawn or 'none'} and the table has {nf} of {w / nf:g} um")
+            raise ValueError(f"{name}: the plan draws fingers {drawn or 'none'} and the table has {nf} of "
+                             f"{w / nf:g} um")
 
     # STRIPS ALONG THE ROWS
     placed = []
@@ -659,8 +668,8 @@ def build(cell, devices, rows, caps, mirror, labels):
             joined = strip.fingers and before and before.fingers and before.body == strip.body
             if strip.fingers:
                 shares = bool(after and after.fingers and after.body == strip.body)
-                strip.taps = (None if joined else strip.height, max(strip.height, after.height) if shares else strip.height,
-                              shares)
+                last = max(strip.height, after.height) if shares else strip.height
+                strip.taps = (None if joined else strip.height, last, shares)
             if number:
                 x = snap(x - TAP if joined else x + STRIP_GAP)
             here.append((x, strip))
@@ -710,23 +719,30 @@ def build(cell, devices, rows, caps, mirror, labels):
         for trunk in trunks:
             if trunk["net"] in xs and trunk["low"] <= channel <= trunk["high"]:
                 xs[trunk["net"]].append(trunk["x"])
-        # Mirrored nets take one track level between them, so that their wires see the same neighbours.
+        # Mirrored nets take one track level between them, or two neighbouring levels where they overlap, so that
+        # their wires see like neighbours.
         spans = {net: (snap(min(where) - 0.25), snap(max(where) + 0.25)) for net, where in xs.items()}
         levels = []
+
+        def fits(span, index):
+            return index >= len(levels) or all(b2 + 0.3 <= span[0] or span[1] + 0.3 <= b1 for b1, b2 in levels[index])
+
         for net in sorted(spans, key=lambda net: spans[net]):
             if (channel, net) in tracks:
                 continue
-            group = [net]
             twin = mirror.get(net)
-            if twin in spans and (spans[twin][1] + 0.3 <= spans[net][0] or spans[net][1] + 0.3 <= spans[twin][0]):
-                group.append(twin)
-            index = next((n for n, taken in enumerate(levels + [[]]) if all(
-                b2 + 0.3 <= a1 or a2 + 0.3 <= b1 for a1, a2 in (spans[g] for g in group) for b1, b2 in taken)), None)
-            if index == len(levels):
-                levels.append([])
-            for member in group:
-                levels[index].append(spans[member])
-                tracks[channel, member] = (*spans[member], index)
+            if twin not in spans or twin == net:
+                group = [(net, 0)]
+            elif spans[twin][1] + 0.3 <= spans[net][0] or spans[net][1] + 0.3 <= spans[twin][0]:
+                group = [(net, 0), (twin, 0)]
+            else:
+                group = [(net, 0), (twin, 1)]
+            index = next(n for n in range(len(levels) + 2) if all(fits(spans[g], n + step) for g, step in group))
+            for member, step in group:
+                while len(levels) <= index + step:
+                    levels.append([])
+                levels[index + step].append(spans[member])
+                tracks[channel, member] = (*spans[member], index + step)
         depth[channel] = len(levels)
 
     # HEIGHTS AND WELLS

@@ -93,6 +93,7 @@ there, so the loop bench refused to measure. signoff/pending gives the reason fo
 ```
 make sim     # whole stage at tt, fast mode: function and settling figures, and build/sim/settle_fast_tt.png
 make test    # pytest on the measurement code, then signoff run on each configuration in signoff/
+make layout  # build/gds/goaz_ota.gds from layout/goaz_ota.py (doc/goaz_ota_layout.md)
 ```
 
 `.ci/run` installs the Python packages into a virtual environment and calls `make test`. The project
