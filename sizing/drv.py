@@ -1,86 +1,74 @@
-from tgate import C_GATE_N, C_GATE_P, VDD, gate_load
+from tgate import C_GATE_N, C_GATE_P, SWITCHES
 
 # KIT DATA
-# A W = 1 um nfet inverter into 100 fF falls 10 to 90% in 376 ps at tt with a 100 ps input
-# edge, and the pfet gives 183 uA/um against 476 uA/um for the nfet at full drive.
+# A W = 1 um nfet inverter into 100 fF falls 10 to 90% in 376 ps at tt with a 100 ps input edge, and the
+# pfet gives 183 uA/um against 476 uA/um for the nfet at full drive.
 EDGE_PER_LOAD = 3.76        # ps um / fF
-PFET_RATIO = 3.0
-W_MIN = 0.42
+VDD = 1.8
 
 # TARGETS
-EDGE = 160.0                # ps, leaves room for self-load under 300 ps
+EDGE = 160.0                # ps
 WIRE = 30.0                 # fF on each output
 SAMPLE_FAST, SAMPLE_SLOW = 200e-9, 1e-6
 
-# Driver width, gates, drains and crossover, as a charge per um of width per sample, read
-# back from drv_edges at tt.
+# Driver width, gates, drains and crossover, as a charge per um of width per sample.
 C_INTERNAL = 1.9            # fF/um
 
 # LOADS
-# phase: switches on it, restore devices (count, W) on true and complement
+# output: (gate width on it in um as (nfet, pfet)), from the stage's switches, boosters and bootstraps
+# Booster inputs: EN takes 2.4 um, ENB 8.8 um and BST 3.4 um of gates. A bootstrap takes 2 um on EN
+# and 2 um on BST.
+IN_N, IN_P = SWITCHES["goaz_tg_in"][3:5]
+AZ_P = SWITCHES["goaz_tg_az"][4]
+CM_P = SWITCHES["goaz_tg_cm"][4]
+FB_N, FB_P = 4.0, SWITCHES["goaz_tg_fb"][4]
+SM_N, SM_P = SWITCHES["goaz_tg_sm"][3:5]
 LOADS = {
-    "P1": ([("goaz_tg_in", 4), ("goaz_tg_sm", 8)], 0),
-    "P1E": ([("goaz_tg_az", 2)], 0),
-    "P2": ([("goaz_tg_cm", 2), ("goaz_tg_fb", 2), ("goaz_tg_sm", 8)], 0),
-    "PR": ([], 16),
-    "PRE": ([("goaz_tg_sm", 12)], 0),
-    "MODE": ([("goaz_tg_sm", 8)], 0),
+    "P1T": (6 * SM_N + 2.4, 0.0),
+    "P1C": (8.8, 4 * IN_P + 6 * SM_P),
+    "P1ET": (2 * 2.0 + 2 * 2.0, 2 * AZ_P / 2),
+    "P1EC": (2 * 4.0, 2 * AZ_P + 2 * SM_P),
+    "P2T": (2.4 + 2 * 2.0 + 2 * FB_N, 0.0),
+    "P2C": (8.8, 2 * CM_P + 2 * FB_P + 8 * SM_P),
+    "P1BT": (2 * 3.4 / 2 + 2 * 2.0, 0.0),
+    "P2BT": (3.4 / 2 + 2 * 2.0, 0.0),
+    "PRT": (16 * 2.0, 0.0),
+    "PRC": (0.0, 0.0),
+    "PRET": (12 * 6.0, 0.0),
+    "PREC": (0.0, 12 * 2.0),
+    "MODET": (40.0, 0.0),
+    "MODEC": (0.0, 40.0),
 }
-W_RESTORE = 2.0
-STATIC = ("PRE", "MODE")
+STATIC = ("PRET", "PREC", "MODET", "MODEC")
 
 # CHOSEN SIZES
-# phase: (nfet, pfet) of input inverter, complement buffer, pass gate, true and complement output.
-# Buffers, pass gates and the pfets of P1ET and P2T were trimmed in drv_edges for crossing skew.
+# output: (nfet, pfet) of its last stage. The stages ahead of the outputs were trimmed in drv_edges
+# for crossing skew.
 SIZES = {
-    "P1": ((0.42, 1.7), (0.7, 2.5), (0.5, 1.5), (1.7, 5.1), (2.4, 7.2)),
-    "P1E": ((0.85, 3.4), (0.42, 1.8), (0.6, 1.5), (3.4, 11.0), (2.5, 7.5)),
-    "P2": ((0.85, 3.4), (0.6, 2.4), (0.55, 1.5), (3.35, 10.0), (3.6, 10.8)),
-    "PR": ((0.42, 1.7), (0.42, 1.8), (0.5, 1.5), (1.4, 4.2), (1.2, 3.6)),
-    "PRE": ((0.42, 1.7), (0.42, 1.8), (0.5, 1.5), (1.0, 3.0), (1.15, 3.45)),
-    "MODE": ((0.42, 1.7), (0.42, 1.8), (0.5, 1.5), (0.9, 2.7), (1.0, 3.0)),
+    "P1T": (2.4, 7.2), "P1C": (5.5, 16.5), "P1ET": (1.1, 3.3), "P1EC": (1.5, 4.5),
+    "P2T": (1.4, 4.2), "P2C": (2.8, 8.4), "P1BT": (0.85, 2.6), "P2BT": (1.1, 3.3),
+    "PRT": (1.4, 4.2), "PRC": (0.6, 1.8), "PRET": (1.5, 4.5), "PREC": (0.7, 2.1),
+    "MODET": (1.2, 3.6), "MODEC": (1.2, 3.6),
 }
+FRONT = 0.6                 # width of the stages ahead of an output, as a share of the output's width
 
 
-def output_loads(phase):
-    switches, restore = LOADS[phase]
-    c_true = WIRE + restore * W_RESTORE * C_GATE_N
-    c_comp = WIRE + restore * W_RESTORE * C_GATE_P
-    for name, count in switches:
-        c_en, c_enb = gate_load(name)
-        c_true += count * c_en
-        c_comp += count * c_enb
-    return c_true, c_comp
+def load(output):
+    n, p = LOADS[output]
+    return WIRE + n * C_GATE_N + p * C_GATE_P
 
 
-print(f"{'phase':5s} {'C true':>7s} {'C comp':>7s} {'est n T/C':>10s} {'chosen T':>10s} {'chosen C':>10s} "
-      f"{'edge T/C ps':>12s} {'est input n':>11s} {'est pass n':>10s} {'width':>6s}")
+print(f"{'output':6s} {'load fF':>8s} {'nfet for 160 ps':>16s} {'chosen n/p':>11s} {'edge ps':>8s}")
 
-charge_fast = charge_bench = 0.0
-for phase, (inverter, buffer, passgate, true, comp) in SIZES.items():
-    c_true, c_comp = output_loads(phase)
-    estimate_true = EDGE_PER_LOAD * c_true / EDGE
-    estimate_comp = EDGE_PER_LOAD * c_comp / EDGE
-    edge_true = EDGE_PER_LOAD * c_true / true[0]
-    edge_comp = EDGE_PER_LOAD * c_comp / comp[0]
-
-    # input inverter and pass gate follow the true output stage
-    estimate_input = max(W_MIN, true[0] / 4)
-    estimate_pass = max(0.5, true[0] / 6)
-
-    width = sum(n + p for n, p in (inverter, buffer, passgate, true, comp))
-    charge = (c_true + c_comp + C_INTERNAL * width) * 1e-15 * VDD
-    if phase not in STATIC:
-        charge_fast += charge
-    charge_bench += charge if phase not in STATIC else charge / 2
-
-    print(f"{phase:5s} {c_true:6.0f}f {c_comp:6.0f}f {estimate_true:4.2f}/{estimate_comp:<5.2f} "
-          f"{true[0]:4.2f}/{true[1]:<5.2f} {comp[0]:4.2f}/{comp[1]:<5.2f} {edge_true:5.0f}/{edge_comp:<6.0f} "
-          f"{estimate_input:11.2f} {estimate_pass:10.2f} {width:6.1f}")
+charge = 0.0
+for output, (n, p) in SIZES.items():
+    c_load = load(output)
+    edge = EDGE_PER_LOAD * c_load / n
+    if output not in STATIC:
+        charge += (c_load + C_INTERNAL * (1 + FRONT) * (n + p)) * 1e-15 * VDD
+    print(f"{output:6s} {c_load:8.0f} {EDGE_PER_LOAD * c_load / EDGE:16.2f} {n:5.2f}/{p:<5.2f} {edge:8.0f}")
 
 # SUPPLY CURRENT
-# Every clock output charges its load once a sample. PRE and MODE switch once in the two
-# samples of drv_edges, and not at all in operation.
-print(f"\nfast mode: {charge_fast / SAMPLE_FAST * 1e6:.1f} uA, slow mode: {charge_fast / SAMPLE_SLOW * 1e6:.1f} uA, "
-      f"drv_edges pattern: {charge_bench / SAMPLE_FAST * 1e6:.1f} uA")
-print(f"budget with the phase generator: 65 uA fast, 20 uA slow")
+# Every clocked output charges its load once a sample. PRE and MODE do not switch in operation.
+print(f"\ndrivers, estimate at tt: {charge / SAMPLE_FAST * 1e6:.1f} uA fast, {charge / SAMPLE_SLOW * 1e6:.1f} uA slow")
+print("budget of the drivers with the phase generator: 65 uA fast, 20 uA slow")

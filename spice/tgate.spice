@@ -1,33 +1,163 @@
+* SHARED BOOSTER
+* LINE drives the nfet halves of every switch of one phase. It rises to VDD with EN and is lifted
+* above VDD while BST is high as well, by the share of VCM that BOOST couples onto it.
+.subckt goaz_boost LINE EN ENB BST VCM VDD VSS
+
+* BOOST CONTROL
+* Each edge runs in a fixed order. At the lift, plain drops the doubler first, boost starts the lift
+* one gate later, and ground lets bottom go only once the lift is on, so bottom never floats. At the
+* end, boost stops the lift, and ground and then pull take bottom and the line down.
+XBSTN bst_n BST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small logic
+XBSTP bst_n BST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPLN1 plain ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPLN2 plain BST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPLP1 pl_mid ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPLP2 plain BST pl_mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPLINVN plain_n plain VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPLINVP plain_n plain VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBON1 boost ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBON2 boost bst_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBOP1 bo_mid ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBOP2 boost bst_n bo_mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGDN ground boost VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives XGROUND
+XGDP ground boost VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPDN1 pull EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the line pull-down
+XPDN2 pull boost VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPDP1 pd_mid EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow rise, so the line falls after bottom
+XPDP2 pull boost pd_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* GATE DOUBLER OF THE CHARGE DEVICE
+* charge_gate is pumped to 2 VDD for the plain interval only, so XCHARGE holds the capacitor at VDD
+* while the line closes plain and lets go before the lift.
+XCD1 charge_gate plain sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 55 fF against about 20 fF of gates and junctions
+XCD2 charge_gate_b plain_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ enough to lift XD1 a threshold above VDD
+XD1 VDD charge_gate_b charge_gate VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ its gate load keeps charge_gate_b within VDD of charge_gate
+XD2 VDD charge_gate charge_gate_b VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSTART1 VDD VDD charge_gate VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ floor of VDD less a threshold from power-up
+XSTART2 VDD VDD charge_gate_b VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* BOOST CAPACITOR
+XCB top bottom sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 $ 0.36 V of lift on the P1 line at ss_cold
+XCHARGE VDD charge_gate top VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ refills the line charge within the plain tick
+XHOLD top LINE VDD top sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ charges top to VDD through a long reset
+
+* LINE SWITCH
+XPASS LINE pass_gate top top sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ line from 0 to VDD in about 1 ns, slow enough for XCHARGE to hold top
+XPASSOFF pass_gate LINE top top sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPASSPROT pass_gate VDD pass_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ VDD on its gate keeps the lifted top off XPASSON
+XPASSON pass_mid EN bottom VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* LINE PULL-DOWN
+XPROT LINE VCM pull_mid VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ VCM on its gate keeps the lifted line off XPULL and its own oxide within VDD
+XPULL pull_mid pull VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ overrides XPASS when the line opens
+
+* LIFT
+XGROUND bottom ground VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ holds bottom while the line draws on top at the plain close
+XLIFTN VCM boost bottom VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes bottom to about 0.77 V at ss_cold
+XLIFTP bottom lift_gate VCM VCM sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ well at VCM, finishes the lift
+* lift_gate swings between VSS and VCM only, so XLIFTP never has more than VCM from gate to drain.
+XLGN lift_gate boost VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small logic
+XLGP lift_gate boost VCM VCM sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends goaz_boost
+
+* TRACKING BOOTSTRAP
+* Protected bootstrap after Abo and Gray. While EN and BST are both high, GATE sits at about k (VDD + B).
+.subckt goaz_boot GATE B EN BST VDD VSS
+
+* BOOST CONTROL
+* The lift ends with EN, so the auto-zero gates open at tick 8 while P1B stays high until tick 9.
+* XPRECHARGE turns on before the pull-down lets go and off before it pulls, so GATE is never left
+* floating to take the charge of a switching device. late starts the lift about 0.4 ns after boost.
+* ground lets bottom go with boost but takes it down only with late, once GATE is low, so that XTRACK
+* draws nothing from B at the end.
+XNANDN1 boost_n EN nand_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small logic
+XNANDN2 nand_mid BST VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNANDP1 boost_n EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNANDP2 boost_n BST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XINVN boost boost_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XINVP boost boost_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPULLN pull boost VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the gate pull-down and XGROUND
+XPULLP pull boost VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLATEN1 late_n boost VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, delays the start of the lift
+XLATEP1 late_n boost VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLATEN2 late late_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLATEP2 late late_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGNDN1 ground boost VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives XGROUND
+XGNDN2 ground late VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGNDP1 gnd_mid boost VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGNDP2 ground late gnd_mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* BOOST CAPACITOR
+XCB top bottom sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ k near 0.87 with one switch gate
+XCHARGE top GATE VDD top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ charges top while GATE is low
+
+* GATE SWITCH
+* XPRECHARGE first lifts GATE toward VDD from VDD, so that XTRACK already holds bottom at a low B and
+* top has less charge to give. The fall of kick then couples pass_gate down and XPASS starts the
+* lift, and XPASSHOLD keeps pass_gate at bottom once GATE is up. No device with VDD on its gate
+* touches bottom, which dips while top charges GATE.
+XPRECHARGE VDD boost pre_mid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off once GATE is above VDD
+XPREPROT pre_mid VDD GATE VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ VDD on its gate keeps the lifted gate off XPRECHARGE
+XKICKN kick late VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast fall starts the lift
+XKICKP kick late VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ very long, so kick returns over tens of ns and lifts nothing at the end
+XCKICK pass_gate kick sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ takes pass_gate about 0.7 VDD down from top
+XPASS GATE pass_gate top top sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPASSOFF pass_gate GATE top top sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds pass_gate at top against the slow return of kick
+XPASSHOLD pass_gate GATE bottom VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds pass_gate at bottom while GATE is up
+
+* GATE PULL-DOWN
+XPROT GATE VDD pull_mid VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ VDD on its gate keeps the lifted gate off XPULL
+XPULL pull_mid pull VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* TRACKING
+XGROUND bottom ground VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTRACK B GATE bottom VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ bottom follows B
+.ends goaz_boot
+
 * INPUT SWITCH
 .subckt goaz_tg_in A B EN ENB VDD VSS
-XMN A EN B VSS sky130_fd_pr__nfet_01v8 w=9.5 l=0.15 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ least gate area for 1 kohm over 0.65 to 1.15 V, the nfet carries the bottom
-XMP A ENB B VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ carries the top, both halves are weak at 0.95 to 1.05 V
+XMN A EN B VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ on the P1 line, carries 0.65 to 1.05 V
+XMP A ENB B VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ carries 1.05 to 1.15 V
 .ends goaz_tg_in
 
 * AUTO-ZERO SWITCH
-.subckt goaz_tg_az A B EN ENB VDD VSS
-XMN A EN B VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 250 ohm up to 0.95 V, where the pfet adds a tenth
-XMP A ENB B VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ a third of the nfet, matches its current at ss 85 C
+* A is the output and B the top plate, which the bootstrap follows. At the lift the top plate is the
+* lower terminal whenever the gap is wide, because the output comes back from the held level above it.
+* GATE brings the bootstrapped gate out for the refresh switches on the output.
+.subckt goaz_tg_az A B EN ENB BST GATE VDD VSS
+XBOOT GATE B EN BST VDD VSS goaz_boot
+XMB A GATE B VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ bootstrapped half, below 300 ohm at ss_hot with the plain halves
+XMN A EN B VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ plain half for the first tick, the output may be near ground
+XMP A ENB B VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ plain half for an output near VDD
 
 * DUMMIES
-XDN B ENB B VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ half of XMN, takes back its top-plate charge
-XDP B EN B VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half of XMP
+XDN B ENB B VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of XMB and XMN
+XDP B EN B VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of XMP
 .ends goaz_tg_az
 
 * COMMON-MODE SWITCH
 .subckt goaz_tg_cm A B EN ENB VDD VSS
-XMN A EN B VSS sky130_fd_pr__nfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 300 ohm at 0.9 V, where the pfet adds little
-XMP A ENB B VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ a third of the nfet, matches its current at ss 85 C
+XMN A EN B VSS sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ on the P2 line, 300 ohm at 0.9 V at ss_cold
+XMP A ENB B VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ brings the bottom plate down from the input level
 .ends goaz_tg_cm
 
 * FEEDBACK SWITCH
-.subckt goaz_tg_fb A B EN ENB VDD VSS
-XMN A EN B VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ least gate area for 300 ohm over 0.4 to 1.4 V, the nfet carries the bottom
-XMP A ENB B VDD sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ carries the top, both halves are weak at 0.95 to 1.05 V
+* A is the Cf bottom plate and B the output, which the bootstrap follows.
+.subckt goaz_tg_fb A B EN ENB BST VDD VSS
+XBOOT gate B EN BST VDD VSS goaz_boot
+XMB A gate B VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ bootstrapped half, about 220 ohm at ss_cold with XMP
+XMN A EN B VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ plain half for the first tick
+XMP A ENB B VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ carries the top of the range
 .ends goaz_tg_fb
 
 * SMALL SWITCH
 .subckt goaz_tg_sm A B EN ENB VDD VSS
-XMN A EN B VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ least gate charge for 10 kohm over 0.2 to 1.5 V
-XMP A ENB B VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ carries the top, both halves are weak at 0.95 to 1.05 V
+XMN A EN B VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boosted, or plain below 10 kohm up to 0.75 V
+XMP A ENB B VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends goaz_tg_sm
+
+* PRESET SWITCH
+.subckt goaz_tg_pre A B EN ENB VDD VSS
+XMN A EN B VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lifts 2 pF from 0 V to about 0.85 V within 400 ns at ss_cold
+XMP A ENB B VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends goaz_tg_pre
