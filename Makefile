@@ -4,15 +4,18 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build phases layout layout-png sim test pytest signoff clean
+.PHONY: all build phases holds layout layout-png sim test pytest signoff clean
 
 all: build
 
-build: phases layout
+build: phases holds layout
 
-# PHASE SOURCES OF THE BENCHES
+# PHASE SOURCES AND HELD-STATE PINS OF THE BENCHES
 phases:
 	$(PYTHON) scripts/phases.py
+
+holds:
+	$(PYTHON) scripts/holds.py
 
 # DRAWN OP-AMP CORE
 layout: build/gds/goaz_ota.gds

@@ -41,12 +41,11 @@ foreach fast 1 0
 
     * CLOCKED RUN INTO P2
     * The fifth sample stops at tick 15 and P2 stays closed for 1 us (4 us in slow mode).
+    let index_now = 6 - $fast
+    set hold_index = $&index_now
     reset
     tran 0.1n $stop_time
 .include hold_pin.inc
-
-    let tail_margin_mv = 1000*(@m.xdut.xota.xmt.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xota.xmt.msky130_fd_pr__nfet_01v8[vdsat])
-    echo "tail_margin_mv = $&tail_margin_mv"
 
     * GAIN FROM THE CORE'S OWN INPUT
     alter vinjp ac = 0.5

@@ -1,28 +1,29 @@
 * CONTROL FRAGMENT: LOOP GAINS OF THE HELD STATES
 * Included inside the .control block of loop_fast.sp and loop_slow.sp, which set phase_start (the
-* starting level of each phase) and ac_stop (the top of the AC sweep) first.
-* Needs: holds.inc and a hold_* phase file with the schedules az, amp and rst.
+* starting level of each phase), ac_stop (the top of the AC sweep) and mode_offset (0 fast, 1 slow) first.
+* Needs: holds.inc and a hold_* phase file with the schedules azc, azo and amp.
 set wr_singlescale
 set wr_vecnames
 
 * HELD STATES
-* The fifth sample stops and every phase holds, at tick 7 (az, auto-zero), tick 15 (amplification) or
-* tick 19.2 (rst, PR restoring the coupled gates), so the circuit rests there. The amplification phase is
-* held at differential outputs of 0 (amp), +1 V (ampp) and -1 V (ampn). In rst the core has no
-* differential feedback, so only the common-mode loops are measured there.
-set states = ( az amp ampp ampn rst )
-set schedules = ( az amp amp amp rst )
-set inputs = ( 0 0 0.5 -0.5 0 )
-set differential = ( 1 1 1 1 0 )
+* The fifth sample stops and every phase holds, at tick 3 (azc, auto-zero with PR restoring), tick 7
+* (azo, auto-zero with the nested path live) or tick 15 (amplification), so the circuit rests there. The
+* amplification phase is held at differential outputs of 0 (amp), +1 V (ampp) and -1 V (ampn).
+set states = ( azc azo amp ampp ampn )
+set schedules = ( azc azo amp amp amp )
+set inputs = ( 0 0 0 0.5 -0.5 )
+set indices = ( 1 3 5 5 5 )
 let k = 1
 while k <= $#states
   set state = $states[$&k]
   set schedule = $schedules[$&k]
-  foreach other az amp rst
+  foreach other azc azo amp
     alterparam sel_$other=0
   end
   alterparam sel_$schedule=1
   alterparam vin=$inputs[$&k]
+  let index_now = $indices[$&k] + $mode_offset
+  set hold_index = $&index_now
   reset
   tran 0.1n $&t_end
   let vod_held = v(outp)[length(time)-1] - v(outn)[length(time)-1]
@@ -32,7 +33,6 @@ while k <= $#states
 .include hold_pin.inc
 
   * DIFFERENTIAL LOOP
-  if $differential[$&k]
   alter vinjp ac = 0.5
   alter vinjn ac = -0.5
   ac dec 20 10 $ac_stop
@@ -50,7 +50,6 @@ while k <= $#states
   wrdata loop_{$state}_dm.dat tv ti held
   alter iinjp ac = 0
   alter iinjn ac = 0
-  end
 
   * OUTPUT COMMON-MODE LOOP
   alter vinjp ac = 0.5

@@ -21,6 +21,7 @@ xdut vdd 0 inp inn outp outn vcm iref p1 p1e p2 p1b p2b pr pre mode aop aon cmtc
 
 .control
 set phase_start = ( 0 0 0 0 0 $&supply_level $&supply_level 0 )
+set mode_offset = 1
 set ac_stop = 1g
 .include loop.inc
 .endc

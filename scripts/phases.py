@@ -28,19 +28,23 @@ MULTI = {
         "fast": [("reset", FAST, 1, 0)] * 5 + [("run", FAST, 1, 0)] * 21 + [("run", SLOW, 0, 0)] * 5,
         "slow": [("reset", SLOW, 0, 0)] + [("run", SLOW, 0, 0)] * 5 + [("run", FAST, 1, 0)] * 12,
     },
+    "headroom": {
+        "fast": [("reset", FAST, 1, 0)] * 2 + [("run", FAST, 1, 0)] * 4,
+        "slow": [("reset", SLOW, 0, 0)] + [("run", SLOW, 0, 0)] * 4,
+    },
     "hold_fast": {
-        "az": [("reset", FAST, 1, 0)] * 2 + [("run", FAST, 1, 0)] * 4 + [("freeze", FAST, 1, (7, 1e-6))],
+        "azc": [("reset", FAST, 1, 0)] * 2 + [("run", FAST, 1, 0)] * 4 + [("freeze", FAST, 1, (3, 1e-6))],
+        "azo": [("reset", FAST, 1, 0)] * 2 + [("run", FAST, 1, 0)] * 4 + [("freeze", FAST, 1, (7, 1e-6))],
         "amp": [("reset", FAST, 1, 0)] * 2 + [("run", FAST, 1, 0)] * 4 + [("freeze", FAST, 1, (15, 1e-6))],
-        "rst": [("reset", FAST, 1, 0)] * 2 + [("run", FAST, 1, 0)] * 4 + [("freeze", FAST, 1, (19.2, 1e-6))],
     },
     "gain_hold": {
         "fast": [("reset", FAST, 1, 0)] * 2 + [("run", FAST, 1, 0)] * 4 + [("freeze", FAST, 1, (15, 1e-6))],
         "slow": [("reset", SLOW, 0, 0)] * 2 + [("run", SLOW, 0, 0)] * 4 + [("freeze", SLOW, 0, (15, 4e-6))],
     },
     "hold_slow": {
-        "az": [("reset", SLOW, 0, 0)] * 2 + [("run", SLOW, 0, 0)] * 4 + [("freeze", SLOW, 0, (7, 4e-6))],
+        "azc": [("reset", SLOW, 0, 0)] * 2 + [("run", SLOW, 0, 0)] * 4 + [("freeze", SLOW, 0, (3, 4e-6))],
+        "azo": [("reset", SLOW, 0, 0)] * 2 + [("run", SLOW, 0, 0)] * 4 + [("freeze", SLOW, 0, (7, 4e-6))],
         "amp": [("reset", SLOW, 0, 0)] * 2 + [("run", SLOW, 0, 0)] * 4 + [("freeze", SLOW, 0, (15, 4e-6))],
-        "rst": [("reset", SLOW, 0, 0)] * 2 + [("run", SLOW, 0, 0)] * 4 + [("freeze", SLOW, 0, (19.2, 4e-6))],
     },
 }
 
@@ -50,30 +54,24 @@ FUNCTION_INPUTS = [0.5, -0.125, 0.375, -0.5, 0.125, -0.375, 0.25, -0.25, 0.5, -0
 
 def levels(schedule):
     """(time, {signal: level}) at the start of every change, and the end time."""
-    changes, now, restoring = [], 0.0, False
+    changes, now = [], 0.0
     for kind, tick, mode, extra in schedule:
         if kind == "reset":
             changes.append((now, {"pre": 1, "pr": 1, "p1": 0, "p1e": 0, "p2": 0, "p1b": 0, "p2b": 0, "mode": mode}))
             now += 20 * tick
-            restoring = True
             continue
-
-        # PR restores the coupled gates between P2 and the next P1, and opens half a tick before P1E closes.
-        if restoring:
-            changes.append((now - 0.5 * tick, {"pr": 0}))
-            restoring = False
-        sample = [(0, {"pre": 0, "p1": 1, "p1e": 1, "p2": 0, "p1b": 0, "p2b": 0, "mode": mode}),
-                  (1, {"p1b": 1}), (8, {"p1e": 0}), (9, {"p1": 0, "p1b": 0}),
-                  (10, {"p2": 1}), (11, {"p2b": 1}), (19, {"p2": 0, "p2b": 0, "pr": 1}), (19.5, {"pr": 0})]
+        sample = [(0, {"pre": 0, "pr": 1, "p1": 1, "p1e": 1, "p2": 0, "p1b": 0, "p2b": 0, "mode": mode}),
+                  (1, {"p1b": 1}), (6, {"pr": 0}), (8, {"p1e": 0}), (9, {"p1": 0, "p1b": 0}),
+                  (10, {"p2": 1}), (11, {"p2b": 1}), (19, {"p2": 0, "p2b": 0})]
         if kind == "freeze":
             stop, hold = extra
             changes += [(now + at * tick, update) for at, update in sample if at < stop]
             now += stop * tick + hold
             continue
         if kind == "long":
-            sample = [(at + (extra / tick if at >= 19 else 0), update) for at, update in sample]
+            sample[-1] = (19 + extra / tick, sample[-1][1])
         changes += [(now + at * tick, update) for at, update in sample]
-        now += sample[-1][0] * tick + 0.5 * tick
+        now += sample[-1][0] * tick + tick
     return changes, now
 
 

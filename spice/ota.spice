@@ -65,7 +65,7 @@ XGU2R GP2RF MODET VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
 * MILLER COMPENSATION
 XRZL X1 ZL1 VSS sky130_fd_pr__res_high_po w=1 l=4.3 $ 2 kohm, zero near the auto-zero second pole
 XRSL ZL1 ZL2 VSS sky130_fd_pr__res_high_po w=1 l=23 $ 8 kohm more in slow mode, where gm2 is five times lower
-XSNL ZL1 MODET ZL2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ shorts the slow part in fast mode
+XSNL ZL1 MODET ZL2 VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=6.38 as=6.38 pd=47.19 ps=47.19 $ shorts the slow part in fast mode, wide because Z sits near 0.75 V, where a narrow gate is open at ss_cold
 XSPL ZL1 MODEC ZL2 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCCL1 ZL2 OUTP sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ Cc, 15 units of 53 fF, f_u near 60 MHz
 XCCL2 ZL2 OUTP sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -84,7 +84,7 @@ XCCL14 ZL2 OUTP sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCCL15 ZL2 OUTP sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XRZR X2 ZR1 VSS sky130_fd_pr__res_high_po w=1 l=4.3
 XRSR ZR1 ZR2 VSS sky130_fd_pr__res_high_po w=1 l=23
-XSNR ZR1 MODET ZR2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSNR ZR1 MODET ZR2 VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=6.38 as=6.38 pd=47.19 ps=47.19
 XSPR ZR1 MODEC ZR2 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCCR1 ZR2 OUTN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCCR2 ZR2 OUTN sky130_fd_pr__cap_mim_m3_1 w=5 l=5

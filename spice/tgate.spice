@@ -161,3 +161,9 @@ XMP A ENB B VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.
 XMN A EN B VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lifts 2 pF from 0 V to about 0.85 V within 400 ns at ss_cold
 XMP A ENB B VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends goaz_tg_pre
+
+* WEAK TIE
+.subckt goaz_tg_tie A B EN ENB VDD VSS
+XMN A EN MID VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 to 10 kohm near 0.7 V over the corners
+XR MID B VSS sky130_fd_pr__res_high_po w=1 l=10.5 $ 4 kohm, so the tie varies less than the switch
+.ends goaz_tg_tie
