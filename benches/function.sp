@@ -21,11 +21,12 @@ tran 0.1n $&t_end
 let vod = v(outp)-v(outn)
 
 * SAMPLES AFTER THE FIRST TWO
-* Each output is read 0.5 ns before P2 falls, against the input held in that sample's P1.
+* Each output is read at the capture instant, 5 ns before P2 falls, against the input held in that
+* sample's P1.
 
 let k = 2
 while k < 10
-  let t_out = 400e-9 + k*200e-9 + 189.5e-9
+  let t_out = 400e-9 + k*200e-9 + 185e-9
   let t_in = 400e-9 + k*200e-9 + 85e-9
   meas tran vout find vod at=$&t_out
   meas tran in_p find v(inp) at=$&t_in

@@ -62,13 +62,6 @@ xpms2f pms2fd pms2fg pms2fs pms2fb xdut.xota.pc2b xdut.xota.gp1r vdd vdd probe_p
 set probes = ( pm1 pm2 pmt pmta pmtb pmc1 pmc2 pmp1 pmp2 pms1 pms2 pmp1f pmp2f pms1f pms2f )
 set models = ( nfet nfet nfet nfet nfet nfet nfet pfet pfet pfet pfet pfet pfet pfet pfet )
 set fast_only = ( 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 )
-let k = 1
-while k <= $#probes
-  set probe = $probes[$&k]
-  set model = $models[$&k]
-  save @m.x{$probe}.xm.msky130_fd_pr__{$model}_01v8[vds] @m.x{$probe}.xm.msky130_fd_pr__{$model}_01v8[vdsat]
-  let k = k + 1
-end
 
 * READ POINTS
 * The end of the auto-zero (tick 7.5) and the capture instant (tick 18.5) of the three samples at +1 V,
@@ -91,6 +84,13 @@ foreach fast 1 0
     set mode = slow
   end
   reset
+  let k = 1
+  while k <= $#probes
+    set probe = $probes[$&k]
+    set model = $models[$&k]
+    save @m.x{$probe}.xm.msky130_fd_pr__{$model}_01v8[vds] @m.x{$probe}.xm.msky130_fd_pr__{$model}_01v8[vdsat]
+    let k = k + 1
+  end
   tran 0.1n $stop_time
   let worst = 0
   let read = 0
@@ -117,9 +117,11 @@ foreach fast 1 0
   let expected = 6*($#probes - 4*(1 - $fast))
   if read eq expected
     let worst_mv = 1000*worst
+    echo "margin_mv = $&worst_mv"
     echo "margin_{$mode}_mv = $&worst_mv"
     echo "note: least margin in $mode mode at $worst_probe"
   else
+    echo "margin_mv = nan"
     echo "margin_{$mode}_mv = nan"
   end
 end

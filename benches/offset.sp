@@ -21,10 +21,10 @@ xdut vdd 0 inp inn outp outn vcm iref p1 p1e p2 p1b p2b pr pre mode outp outn cm
 save outp outn
 tran 0.1n $&t_end
 let vod = v(outp)-v(outn)
-meas tran vout find vod at=1.5895u
+meas tran vout find vod at=1.585u
 let vos_mv = 1000*abs(vout)/2
 echo "vos_mv = $&vos_mv"
-meas tran vout_prev find vod at=1.3895u
+meas tran vout_prev find vod at=1.385u
 let drift_uv = 1e6*abs(vout-vout_prev)/2
 echo "drift_uv = $&drift_uv"
 .endc

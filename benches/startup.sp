@@ -1,9 +1,10 @@
-goaz start-up from a supply ramp, and recovery after a mode change
+goaz start-up from a supply ramp, recovery after a mode change, and start-up after a short reset
 .param vdd=1.8 vcm=0.9 iref=10u vin=0.5
 .include ../spice/stage.spice
 .include fixture.inc
 .include phases/startup.inc
 .csparam t_end={t_end}
+.csparam t_end_short={t_end_short}
 
 * SUPPLY RAMP
 vvdd vdd_source 0 dc 0 pwl(0 0 0.5u {vdd})
@@ -35,6 +36,7 @@ wrdata startup_fast.dat vod phase2 supply modeline vid
 * SLOW MODE FIRST
 alterparam sel_fast=0
 alterparam sel_slow=1
+alterparam sel_short=0
 reset
 tran 0.1n $&t_end uic
 let vod = v(outp)-v(outn)
@@ -43,5 +45,17 @@ let supply = v(vdd)
 let modeline = v(mode)
 let vid = v(inp)-v(inn)
 wrdata startup_slow.dat vod phase2 supply modeline vid
+
+* RESET SHORTER THAN A SAMPLE
+* PRE lasts 100 ns and ends during the supply ramp, so the stage starts almost without a reset.
+alterparam sel_slow=0
+alterparam sel_short=1
+reset
+tran 0.1n $&t_end_short uic
+let vod = v(outp)-v(outn)
+let phase2 = v(p2)
+let supply = v(vdd)
+let vid = v(inp)-v(inn)
+wrdata startup_short.dat vod phase2 supply vid
 .endc
 .end

@@ -1,10 +1,10 @@
 import numpy as np
 
 from measure import MeasureError, NotSettled
-from measure.settling import BEFORE_EDGE, crossings, threshold
+from measure.settling import CAPTURE, crossings, threshold
 
 
-def held_values(t, y, phase_t, phase_v, before=BEFORE_EDGE):
+def held_values(t, y, phase_t, phase_v, before=CAPTURE):
     """Falling phase edges and the value of y just ahead of each."""
     t = np.asarray(t, dtype=float)
     edges = crossings(phase_t, phase_v, threshold(phase_v), rising=False)

@@ -2,7 +2,7 @@ import numpy as np
 
 from measure import MeasureError, NotSettled
 
-BEFORE_EDGE = 0.2e-9  # sample point ahead of a falling phase edge
+CAPTURE = 5e-9  # a sample is read this long before P2 falls, where the capture strobe falls
 LONG_PULSE = 3.0  # the settled pulse is at least this many times the measured one
 
 
@@ -79,17 +79,16 @@ def step_settling(t, y, phase, tolerances):
             f"last phase pulse lasts {(last_fall - last_rise) * 1e9:.4g} ns, not {LONG_PULSE:g} times "
             f"the {(fall - rise) * 1e9:.4g} ns of the one before it")
 
-    final = float(np.interp(last_fall - BEFORE_EDGE, t, y))
+    final = float(np.interp(last_fall - CAPTURE, t, y))
     step = final - float(np.interp(rise, t, y))
     if abs(step) < 1e-6:
         raise MeasureError(f"output step of {step:.3e} V is too small to measure")
 
-    # Judge the measured pulse where the settled one is read, just ahead of the falling
-    # edge, so that the edge's own feedthrough does not count as unsettled.
+    # Judge the measured pulse up to the capture instant, where the settled one is read too.
     times = []
     for tolerance in tolerances:
         try:
-            times.append(settling_time(t, y, rise, fall - BEFORE_EDGE, final, tolerance * abs(step)))
+            times.append(settling_time(t, y, rise, fall - CAPTURE, final, tolerance * abs(step)))
         except NotSettled:
             times.append(float("nan"))
     return step, times

@@ -5,7 +5,7 @@ import numpy as np
 
 from measure import MeasureError, NotSettled, format_figure, locate, run
 from measure.samples import held_values, time_to_valid
-from measure.settling import BEFORE_EDGE, crossings, threshold
+from measure.settling import CAPTURE, crossings, threshold
 from measure.waveform import read
 
 SUPPLY_START = 0.1  # fraction of the final supply that marks the start
@@ -48,7 +48,7 @@ def measure(t, output, phase, supply, signal, gain, tol, mode=None, latest=None)
     A sample is valid when it lies within tol of gain times the input, relative to that value.
     """
     edges, values = held_values(t, output, t, phase)
-    expected = gain * np.interp(edges - BEFORE_EDGE, t, np.asarray(signal, dtype=float))
+    expected = gain * np.interp(edges - CAPTURE, t, np.asarray(signal, dtype=float))
     if not np.all(np.abs(expected) > 0):
         raise MeasureError("the input is 0 V at a sample, so no sample can be judged against it")
     errors = values - expected

@@ -18,15 +18,18 @@ SCHEDULES = {
     "run_fast": [("reset", FAST, 1, 0)] * 2 + [("run", FAST, 1, 0)] * 6,
     "function_fast": [("reset", FAST, 1, 0)] * 2 + [("run", FAST, 1, 0)] * 10,
     "power": [("reset", FAST, 1, 0)] * 2 + [("run", FAST, 1, 0)] * 6 + [("run", SLOW, 0, 0)] * 4,
+    "recovery": [("reset", FAST, 1, 0)] * 2 + [("run", FAST, 1, 0)] * 12,
 }
 
 # Benches that run several schedules from one deck: each phase is the sum of one source per
 # schedule, and the parameter sel_NAME (1 or 0) switches schedule NAME on.
 MULTI = {
-    # The mode changes more than 5 us after the ramp, the longest start-up allowed.
+    # The mode changes more than 5 us after the ramp, the longest start-up allowed. In short, the reset
+    # lasts 100 ns, half a sample, and ends during the supply ramp.
     "startup": {
         "fast": [("reset", FAST, 1, 0)] * 5 + [("run", FAST, 1, 0)] * 21 + [("run", SLOW, 0, 0)] * 5,
         "slow": [("reset", SLOW, 0, 0)] + [("run", SLOW, 0, 0)] * 5 + [("run", FAST, 1, 0)] * 12,
+        "short": [("brief", FAST, 1, 100e-9)] + [("run", FAST, 1, 0)] * 24,
     },
     "headroom": {
         "fast": [("reset", FAST, 1, 0)] * 2 + [("run", FAST, 1, 0)] * 4,
@@ -48,17 +51,21 @@ MULTI = {
     },
 }
 
-# Differential inputs of the function bench, one a sample after reset.
-FUNCTION_INPUTS = [0.5, -0.125, 0.375, -0.5, 0.125, -0.375, 0.25, -0.25, 0.5, -0.5]
+# Differential inputs, one a sample after reset. The recovery schedule has one sample of +1 V and one of
+# -1 V, twice the input range.
+INPUTS = {
+    "function_fast": [0.5, -0.125, 0.375, -0.5, 0.125, -0.375, 0.25, -0.25, 0.5, -0.5],
+    "recovery": [0.25, 1.0, -0.3, 0.4, -0.2, 0.45, -1.0, 0.3, -0.15, 0.35, -0.4, 0.2],
+}
 
 
 def levels(schedule):
     """(time, {signal: level}) at the start of every change, and the end time."""
     changes, now = [], 0.0
     for kind, tick, mode, extra in schedule:
-        if kind == "reset":
+        if kind in ("reset", "brief"):
             changes.append((now, {"pre": 1, "pr": 1, "p1": 0, "p1e": 0, "p2": 0, "p1b": 0, "p2b": 0, "mode": mode}))
-            now += 20 * tick
+            now += 20 * tick if kind == "reset" else extra
             continue
         sample = [(0, {"pre": 0, "pr": 1, "p1": 1, "p1e": 1, "p2": 0, "p1b": 0, "p2b": 0, "mode": mode}),
                   (1, {"p1b": 1}), (6, {"pr": 0}), (8, {"p1e": 0}), (9, {"p1": 0, "p1b": 0}),
@@ -107,10 +114,10 @@ def write(name, schedule, folder):
         lines.append(f".param dc_{signal}={start}")
         lines.append(f"v{signal} {signal}_source 0 dc {{dc_{signal}}} {pwl(points, low)}")
         lines.append(f"r{signal} {signal}_source {signal} {SOURCE_OHMS}")
-    if name == "function_fast":
+    if name in INPUTS:
         starts = [time for time, update in changes if update.get("p1") == 1]
         points = []
-        for k, value in enumerate(FUNCTION_INPUTS):
+        for k, value in enumerate(INPUTS[name]):
             # The input moves in the middle of the previous P2, far from any sampling edge.
             at = 0.0 if k == 0 else starts[k] - 5 * FAST
             points.append((at, value))

@@ -24,7 +24,7 @@ def test_held_values_at_the_end_of_p2(signals):
 
     falls = p2[0] + p2[1]
     np.testing.assert_allclose(times, falls, atol=1e-15)
-    np.testing.assert_allclose(values, (falls - 0.2e-9) * 1e6, rtol=1e-9)
+    np.testing.assert_allclose(values, (falls - 5e-9) * 1e6, rtol=1e-9)
     assert np.all(np.abs(p1_times - falls) > 50e-9)
 
 
@@ -81,7 +81,7 @@ def write_startup(signals, path, mode=True, shift=0.0):
 
 
 def first_fall_after(falls, instant):
-    return falls[falls - 0.2e-9 > instant][0]
+    return falls[falls - 5e-9 > instant][0]
 
 
 def test_startup_command(tmp_path, signals, command):
