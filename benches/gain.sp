@@ -1,6 +1,10 @@
 goaz op-amp DC gain in place, held in P2 at three output levels in both modes
 .param vdd=1.8 vcm=0.9 iref=10u vin=0
 .include ../spice/stage.spice
+.include ../spice/bias.spice
+.include ../spice/cmfb.spice
+.include ../spice/tgate.spice
+.include ../spice/drv.spice
 .include fixture.inc
 .include holds.inc
 .include phases/gain_hold.inc
