@@ -1,26 +1,38 @@
-PYTHON ?= python3
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build phases holds layout layout-png sim test pytest signoff clean
+# PYTHON
+# Every target that runs Python uses a virtual environment of its own, built on first use, and puts it
+# first on PATH so that the benches' measurement scripts find its packages too.
+BASE_PYTHON := $(shell command -v python3.11 || command -v python3)
+VENV := build/venv
+PYTHON := $(CURDIR)/$(VENV)/bin/python
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all build phases holds layout layout-png sim test pytest signoff crossings clean
 
 all: build
+
+$(VENV)/ready: requirements.txt
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
 
 build: phases holds layout
 
 # PHASE SOURCES AND HELD-STATE PINS OF THE BENCHES
-phases:
+phases: $(VENV)/ready
 	$(PYTHON) scripts/phases.py
 
-holds:
+holds: $(VENV)/ready
 	$(PYTHON) scripts/holds.py
 
 # DRAWN OP-AMP CORE
 layout: build/gds/goaz_ota.gds
 
-build/gds/goaz_ota.gds: layout/goaz_ota.py spice/ota.spice spice/nested.spice
+build/gds/goaz_ota.gds: layout/goaz_ota.py spice/ota.spice spice/nested.spice $(VENV)/ready
 	mkdir -p build/gds
 	$(KLAYOUT_PYTHON) layout/goaz_ota.py $@
 
@@ -39,7 +51,7 @@ sim: build
 # TESTS AND SIGN-OFF
 test: build pytest signoff
 
-pytest:
+pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
 signoff:
@@ -49,6 +61,11 @@ signoff:
 	done
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
+
+# CROSSINGS BEYOND CI
+# Outside CI. Writes doc/crossings.md, failures included, and exits non-zero on any miss.
+crossings: build
+	$(PYTHON) scripts/crossings.py --jobs $(JOBS) --run-name "$(or $(RUN),make crossings)"
 
 clean:
 	rm -rf build

@@ -4,6 +4,7 @@ goaz closed-loop gain across the input range, fast mode
 .include fixture.inc
 .include phases/function_fast.inc
 .csparam t_end={t_end}
+.csparam t_first={t_p1_1}
 
 * SUPPLY
 vvdd vdd_source 0 dc {vdd}
@@ -17,7 +18,7 @@ xdut vdd 0 inp inn outp outn vcm iref p1 p1e p2 p1b p2b pr pre mode outp outn cm
 
 .control
 save outp outn inp inn
-tran 0.1n $&t_end
+tran 0.5n $&t_end
 let vod = v(outp)-v(outn)
 
 * SAMPLES AFTER THE FIRST TWO
@@ -26,8 +27,8 @@ let vod = v(outp)-v(outn)
 
 let k = 2
 while k < 10
-  let t_out = 400e-9 + k*200e-9 + 185e-9
-  let t_in = 400e-9 + k*200e-9 + 85e-9
+  let t_out = t_first + k*200e-9 + 185e-9
+  let t_in = t_first + k*200e-9 + 85e-9
   meas tran vout find vod at=$&t_out
   meas tran in_p find v(inp) at=$&t_in
   meas tran in_n find v(inn) at=$&t_in

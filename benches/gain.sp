@@ -44,11 +44,11 @@ foreach fast 1 0
     alterparam vin=$level
 
     * CLOCKED RUN INTO P2
-    * The fifth sample stops at tick 15 and P2 stays closed for 1 us (4 us in slow mode).
+    * The third sample stops at tick 15 and P2 stays closed for 0.4 us (0.6 us in slow mode).
     let index_now = 6 - $fast
     set hold_index = $&index_now
     reset
-    tran 0.1n $stop_time
+    tran 0.5n $stop_time
 .include hold_pin.inc
 
     * GAIN FROM THE CORE'S OWN INPUT

@@ -5,6 +5,10 @@ goaz first-stage headroom in both modes
 .include phases/headroom.inc
 .csparam t_end_fast={t_end_fast}
 .csparam t_end_slow={t_end_slow}
+.csparam fast_a2={t_p1_fast_2+75n} fast_c2={t_p1_fast_2+185n} fast_a3={t_p1_fast_3+75n} fast_c3={t_p1_fast_3+185n}
+.csparam fast_a4={t_p1_fast_4+75n} fast_c4={t_p1_fast_4+185n}
+.csparam slow_a2={t_p1_slow_2+375n} slow_c2={t_p1_slow_2+925n} slow_a3={t_p1_slow_3+375n} slow_c3={t_p1_slow_3+925n}
+.csparam slow_a4={t_p1_slow_4+375n} slow_c4={t_p1_slow_4+925n}
 
 * SUPPLY
 vvdd vdd_source 0 dc {vdd}
@@ -14,8 +18,8 @@ rvdd vdd_source vdd 0.5
 * Samples after reset take 0, +0.5, -0.5 and 0 V, so the outputs swing to 0, +1 V and -1 V. Each input
 * changes half a sample before the sample that takes it. The fast and slow schedules add.
 .param in1=0.5 in2=-0.5
-vinf in_fast 0 dc 0 pwl(0 0 545n 0 546n {in1*sel_fast} 745n {in1*sel_fast} 746n {in2*sel_fast} 945n {in2*sel_fast} 946n 0)
-vins in_step in_fast dc 0 pwl(0 0 1.75u 0 1.755u {in1*sel_slow} 2.75u {in1*sel_slow} 2.755u {in2*sel_slow} 3.75u {in2*sel_slow} 3.755u 0)
+vinf in_fast 0 dc 0 pwl(0 0 {t_p1_fast_2-55n} 0 {t_p1_fast_2-54n} {in1*sel_fast} {t_p1_fast_3-55n} {in1*sel_fast} {t_p1_fast_3-54n} {in2*sel_fast} {t_p1_fast_4-55n} {in2*sel_fast} {t_p1_fast_4-54n} 0)
+vins in_step in_fast dc 0 pwl(0 0 {t_p1_slow_2-250n} 0 {t_p1_slow_2-245n} {in1*sel_slow} {t_p1_slow_3-250n} {in1*sel_slow} {t_p1_slow_3-245n} {in2*sel_slow} {t_p1_slow_4-250n} {in2*sel_slow} {t_p1_slow_4-245n} 0)
 einp inp_source 0 vol='{vcm}+v(in_step)/2'
 rinp inp_source inp 100
 einn inn_source 0 vol='{vcm}-v(in_step)/2'
@@ -66,8 +70,8 @@ set fast_only = ( 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 )
 * READ POINTS
 * The end of the auto-zero (tick 7.5) and the capture instant (tick 18.5) of the three samples at +1 V,
 * -1 V and 0 V of output.
-set fast_points = ( 675n 785n 875n 985n 1075n 1185n )
-set slow_points = ( 2.375u 2.925u 3.375u 3.925u 4.375u 4.925u )
+set fast_points = ( $&fast_a2 $&fast_c2 $&fast_a3 $&fast_c3 $&fast_a4 $&fast_c4 )
+set slow_points = ( $&slow_a2 $&slow_c2 $&slow_a3 $&slow_c3 $&slow_a4 $&slow_c4 )
 
 foreach fast 1 0
   if $fast
@@ -91,7 +95,7 @@ foreach fast 1 0
     save @m.x{$probe}.xm.msky130_fd_pr__{$model}_01v8[vds] @m.x{$probe}.xm.msky130_fd_pr__{$model}_01v8[vdsat]
     let k = k + 1
   end
-  tran 0.1n $stop_time
+  tran 0.5n $stop_time
   let worst = 0
   let read = 0
   set worst_probe = none

@@ -6,7 +6,7 @@ set wr_singlescale
 set wr_vecnames
 
 * HELD STATES
-* The fifth sample stops and every phase holds, at tick 3 (azc, auto-zero with PR restoring), tick 7
+* The third sample stops and every phase holds, at tick 3 (azc, auto-zero with PR restoring), tick 7
 * (azo, auto-zero with the nested path live) or tick 15 (amplification), so the circuit rests there. The
 * amplification phase is held at differential outputs of 0 (amp), +1 V (ampp) and -1 V (ampn).
 set states = ( azc azo amp ampp ampn )
@@ -25,7 +25,7 @@ while k <= $#states
   let index_now = $indices[$&k] + $mode_offset
   set hold_index = $&index_now
   reset
-  tran 0.1n $&t_end
+  tran 0.5n $&t_end
   let vod_held = v(outp)[length(time)-1] - v(outn)[length(time)-1]
   let vid_held = v(inp)[length(time)-1] - v(inn)[length(time)-1]
   echo "vod_held = $&vod_held"

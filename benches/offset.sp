@@ -4,6 +4,8 @@ goaz input-referred offset after auto-zero, fast mode
 .include fixture.inc
 .include phases/run_fast.inc
 .csparam t_end={t_end}
+.csparam t_read={t_p1_3+185n}
+.csparam t_read_prev={t_p1_2+185n}
 
 * SUPPLY
 vvdd vdd_source 0 dc {vdd}
@@ -19,12 +21,12 @@ xdut vdd 0 inp inn outp outn vcm iref p1 p1e p2 p1b p2b pr pre mode outp outn cm
 
 .control
 save outp outn
-tran 0.1n $&t_end
+tran 0.5n $&t_end
 let vod = v(outp)-v(outn)
-meas tran vout find vod at=1.585u
+meas tran vout find vod at=$&t_read
 let vos_mv = 1000*abs(vout)/2
 echo "vos_mv = $&vos_mv"
-meas tran vout_prev find vod at=1.385u
+meas tran vout_prev find vod at=$&t_read_prev
 let drift_uv = 1e6*abs(vout-vout_prev)/2
 echo "drift_uv = $&drift_uv"
 .endc

@@ -4,6 +4,7 @@ goaz supply power in fast and slow mode
 .include fixture.inc
 .include phases/power.inc
 .csparam t_end={t_end}
+.csparam t_fast_from={t_p1_2} t_fast_to={t_p1_4} t_slow_from={t_p1_5}
 
 * SUPPLY
 vvdd vdd_source 0 dc {vdd}
@@ -19,12 +20,12 @@ xdut vdd 0 inp inn outp outn vcm iref p1 p1e p2 p1b p2b pr pre mode outp outn cm
 
 .control
 save vdd_source vdd i(vvdd)
-tran 0.1n $&t_end
-* Whole samples only: fast samples 3 to 6, slow samples 2 to 4.
+tran 0.5n $&t_end
+* Whole samples only: fast samples 2 and 3, slow samples 2 and 3.
 * The IREF source hangs on the stage's own VDD node, so its current is counted too.
 let p_supply = -v(vdd_source)*i(vvdd)
-meas tran p_fast avg p_supply from=0.8u to=1.6u
-meas tran p_slow avg p_supply from=2.6u to=5.6u
+meas tran p_fast avg p_supply from=$&t_fast_from to=$&t_fast_to
+meas tran p_slow avg p_supply from=$&t_slow_from to=$&t_end
 let p_fast_mw = 1000*p_fast
 let p_slow_mw = 1000*p_slow
 echo "p_fast_mw = $&p_fast_mw"

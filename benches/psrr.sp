@@ -2,12 +2,13 @@ goaz differential supply rejection at 1 MHz, held amplification phase
 .param vdd=1.8 vcm=0.9 iref=10u ripple=10m
 .include ../spice/stage.spice
 .include fixture.inc
-.include phases/settle_fast.inc
-.csparam t_end={t_end}
+.include phases/psrr.inc
+.csparam t_stop={t_end-30n}
 
 * SUPPLY WITH RIPPLE
-* The ripple starts 0.7 us into the long P2, once the output has settled.
-vvdd vdd_source 0 dc {vdd} sin({vdd} {ripple} 1meg 2u)
+* The ripple starts 200 ns into the long P2 of the second sample, once the output has settled. The fit
+* takes the last whole period before P2 falls.
+vvdd vdd_source 0 dc {vdd} sin({vdd} {ripple} 1meg {t_p1_2+300n})
 rvdd vdd_source vdd 0.5
 
 * INPUTS AT VCM
@@ -22,7 +23,7 @@ xdut vdd 0 inp inn outp outn vcm iref p1 p1e p2 p1b p2b pr pre mode outp outn cm
 set wr_singlescale
 set wr_vecnames
 save outp outn vdd
-tran 0.1n 5.2u
+tran 0.5n $&t_stop
 let vod = v(outp)-v(outn)
 let supply = v(vdd)
 wrdata psrr.dat vod supply

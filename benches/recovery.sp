@@ -19,7 +19,7 @@ xdut vdd 0 inp inn outp outn vcm iref p1 p1e p2 p1b p2b pr pre mode outp outn cm
 set wr_singlescale
 set wr_vecnames
 save outp outn inp inn p1e p2
-tran 0.1n $&t_end
+tran 0.5n $&t_end
 let vod = v(outp)-v(outn)
 let vid = v(inp)-v(inn)
 let phase2 = v(p2)

@@ -3,7 +3,8 @@ goaz start-up from a supply ramp, recovery after a mode change, and start-up aft
 .include ../spice/stage.spice
 .include fixture.inc
 .include phases/startup.inc
-.csparam t_end={t_end}
+.csparam t_end_fast={t_end_fast}
+.csparam t_end_slow={t_end_slow}
 .csparam t_end_short={t_end_short}
 
 * SUPPLY RAMP
@@ -25,7 +26,7 @@ save outp outn inp inn p2 vdd mode
 
 * FAST MODE FIRST
 * Every node starts at 0 V.
-tran 0.1n $&t_end uic
+tran 0.5n $&t_end_fast uic
 let vod = v(outp)-v(outn)
 let phase2 = v(p2)
 let supply = v(vdd)
@@ -38,7 +39,7 @@ alterparam sel_fast=0
 alterparam sel_slow=1
 alterparam sel_short=0
 reset
-tran 0.1n $&t_end uic
+tran 0.5n $&t_end_slow uic
 let vod = v(outp)-v(outn)
 let phase2 = v(p2)
 let supply = v(vdd)
@@ -51,7 +52,7 @@ wrdata startup_slow.dat vod phase2 supply modeline vid
 alterparam sel_slow=0
 alterparam sel_short=1
 reset
-tran 0.1n $&t_end_short uic
+tran 0.5n $&t_end_short uic
 let vod = v(outp)-v(outn)
 let phase2 = v(p2)
 let supply = v(vdd)

@@ -222,7 +222,7 @@ def floating_groups(devices, lifted, state, mode):
             groups["alone", node].append(node)
         elif find(node) not in anchored and node not in opaque:
             groups[find(node)].append(node)
-    return [sorted(group) for group in groups.values() if gated & set(group)]
+    return sorted(sorted(group) for group in groups.values() if gated & set(group))
 
 
 def touching(devices):

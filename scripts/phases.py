@@ -8,17 +8,21 @@ EDGE = 0.2e-9
 SIGNALS = ("p1", "p1e", "p2", "p1b", "p2b", "pr", "pre", "mode")
 SOURCE_OHMS = 100
 FAST, SLOW = 10e-9, 50e-9
+BRIEF = 50e-9  # reset at the start of a bench on a steady supply, whose operating point is already reset
+HOLD_FAST, HOLD_SLOW = 0.4e-6, 0.6e-6  # frozen phases rest this long before an AC run
 
 # A schedule is a list of samples: (kind, tick, mode, extra).
-# Reset holds PRE and PR high with the other phases low. Long stretches P2 by extra seconds.
+# Reset holds PRE and PR high with the other phases low for 20 ticks, brief for extra seconds. Long
+# stretches P2 by extra seconds.
 # Freeze runs a sample up to tick extra[0] and then holds every phase for extra[1] seconds.
 SCHEDULES = {
-    "settle_fast": [("reset", FAST, 1, 0)] * 2 + [("run", FAST, 1, 0)] * 4 + [("long", FAST, 1, 4e-6)],
-    "settle_slow": [("reset", SLOW, 0, 0)] * 2 + [("run", SLOW, 0, 0)] * 3 + [("long", SLOW, 0, 5e-6)],
-    "run_fast": [("reset", FAST, 1, 0)] * 2 + [("run", FAST, 1, 0)] * 6,
-    "function_fast": [("reset", FAST, 1, 0)] * 2 + [("run", FAST, 1, 0)] * 10,
-    "power": [("reset", FAST, 1, 0)] * 2 + [("run", FAST, 1, 0)] * 6 + [("run", SLOW, 0, 0)] * 4,
-    "recovery": [("reset", FAST, 1, 0)] * 2 + [("run", FAST, 1, 0)] * 12,
+    "settle_fast": [("brief", FAST, 1, BRIEF)] + [("run", FAST, 1, 0)] * 2 + [("long", FAST, 1, 1e-6)],
+    "settle_slow": [("brief", SLOW, 0, BRIEF)] + [("run", SLOW, 0, 0)] * 2 + [("long", SLOW, 0, 2e-6)],
+    "psrr": [("brief", FAST, 1, BRIEF)] + [("run", FAST, 1, 0)] + [("long", FAST, 1, 1.4e-6)],
+    "run_fast": [("brief", FAST, 1, BRIEF)] + [("run", FAST, 1, 0)] * 3,
+    "function_fast": [("brief", FAST, 1, BRIEF)] + [("run", FAST, 1, 0)] * 10,
+    "power": [("brief", FAST, 1, BRIEF)] + [("run", FAST, 1, 0)] * 3 + [("run", SLOW, 0, 0)] * 3,
+    "recovery": [("brief", FAST, 1, BRIEF)] + [("run", FAST, 1, 0)] * 12,
 }
 
 # Benches that run several schedules from one deck: each phase is the sum of one source per
@@ -28,26 +32,26 @@ MULTI = {
     # lasts 100 ns, half a sample, and ends during the supply ramp.
     "startup": {
         "fast": [("reset", FAST, 1, 0)] * 5 + [("run", FAST, 1, 0)] * 21 + [("run", SLOW, 0, 0)] * 5,
-        "slow": [("reset", SLOW, 0, 0)] + [("run", SLOW, 0, 0)] * 5 + [("run", FAST, 1, 0)] * 12,
-        "short": [("brief", FAST, 1, 100e-9)] + [("run", FAST, 1, 0)] * 24,
+        "slow": [("reset", SLOW, 0, 0)] + [("run", SLOW, 0, 0)] * 5 + [("run", FAST, 1, 0)] * 8,
+        "short": [("brief", FAST, 1, 100e-9)] + [("run", FAST, 1, 0)] * 25,
     },
     "headroom": {
-        "fast": [("reset", FAST, 1, 0)] * 2 + [("run", FAST, 1, 0)] * 4,
-        "slow": [("reset", SLOW, 0, 0)] + [("run", SLOW, 0, 0)] * 4,
+        "fast": [("brief", FAST, 1, BRIEF)] + [("run", FAST, 1, 0)] * 4,
+        "slow": [("brief", SLOW, 0, BRIEF)] + [("run", SLOW, 0, 0)] * 4,
     },
     "hold_fast": {
-        "azc": [("reset", FAST, 1, 0)] * 2 + [("run", FAST, 1, 0)] * 4 + [("freeze", FAST, 1, (3, 1e-6))],
-        "azo": [("reset", FAST, 1, 0)] * 2 + [("run", FAST, 1, 0)] * 4 + [("freeze", FAST, 1, (7, 1e-6))],
-        "amp": [("reset", FAST, 1, 0)] * 2 + [("run", FAST, 1, 0)] * 4 + [("freeze", FAST, 1, (15, 1e-6))],
+        "azc": [("brief", FAST, 1, BRIEF)] + [("run", FAST, 1, 0)] * 2 + [("freeze", FAST, 1, (3, HOLD_FAST))],
+        "azo": [("brief", FAST, 1, BRIEF)] + [("run", FAST, 1, 0)] * 2 + [("freeze", FAST, 1, (7, HOLD_FAST))],
+        "amp": [("brief", FAST, 1, BRIEF)] + [("run", FAST, 1, 0)] * 2 + [("freeze", FAST, 1, (15, HOLD_FAST))],
     },
     "gain_hold": {
-        "fast": [("reset", FAST, 1, 0)] * 2 + [("run", FAST, 1, 0)] * 4 + [("freeze", FAST, 1, (15, 1e-6))],
-        "slow": [("reset", SLOW, 0, 0)] * 2 + [("run", SLOW, 0, 0)] * 4 + [("freeze", SLOW, 0, (15, 4e-6))],
+        "fast": [("brief", FAST, 1, BRIEF)] + [("run", FAST, 1, 0)] * 2 + [("freeze", FAST, 1, (15, HOLD_FAST))],
+        "slow": [("brief", SLOW, 0, BRIEF)] + [("run", SLOW, 0, 0)] * 2 + [("freeze", SLOW, 0, (15, HOLD_SLOW))],
     },
     "hold_slow": {
-        "azc": [("reset", SLOW, 0, 0)] * 2 + [("run", SLOW, 0, 0)] * 4 + [("freeze", SLOW, 0, (3, 4e-6))],
-        "azo": [("reset", SLOW, 0, 0)] * 2 + [("run", SLOW, 0, 0)] * 4 + [("freeze", SLOW, 0, (7, 4e-6))],
-        "amp": [("reset", SLOW, 0, 0)] * 2 + [("run", SLOW, 0, 0)] * 4 + [("freeze", SLOW, 0, (15, 4e-6))],
+        "azc": [("brief", SLOW, 0, BRIEF)] + [("run", SLOW, 0, 0)] * 2 + [("freeze", SLOW, 0, (3, HOLD_SLOW))],
+        "azo": [("brief", SLOW, 0, BRIEF)] + [("run", SLOW, 0, 0)] * 2 + [("freeze", SLOW, 0, (7, HOLD_SLOW))],
+        "amp": [("brief", SLOW, 0, BRIEF)] + [("run", SLOW, 0, 0)] * 2 + [("freeze", SLOW, 0, (15, HOLD_SLOW))],
     },
 }
 
@@ -132,7 +136,14 @@ def write(name, schedule, folder):
                 words += [f"{time:.10g}", level]
             lines.append(f"v{side} {side}_source 0 dc {{vcm}} pwl({' '.join(words)})")
     lines.append(f".param t_end={end:.10g}")
+    lines.append(starts_line(changes))
     (folder / f"{name}.inc").write_text("\n".join(lines) + "\n")
+
+
+def starts_line(changes, key=""):
+    """t_p1_N, the rising edge of P1 in sample N counted from 1."""
+    starts = [time for time, update in changes if update.get("p1") == 1]
+    return ".param " + " ".join(f"t_p1{key}_{k + 1}={time:.10g}" for k, time in enumerate(starts))
 
 
 def write_multi(name, schedules, folder):
@@ -155,6 +166,7 @@ def write_multi(name, schedules, folder):
         lines.append(f"r{signal} {signal}_source {signal} {SOURCE_OHMS}")
     lines.append(f".param t_end={end:.10g}")
     lines.append(".param " + " ".join(f"t_end_{key}={stop:.10g}" for key, (_, stop) in runs.items()))
+    lines += [starts_line(changes, f"_{key}") for key, (changes, _) in runs.items()]
     (folder / f"{name}.inc").write_text("\n".join(lines) + "\n")
 
 

@@ -30,6 +30,18 @@ def test_a_late_sample_after_a_valid_one_counts():
     assert count == 2
 
 
+def test_band_is_relative():
+    # 0.4% off is valid and 0.6% off is not, at a small and at a large input.
+    inputs = [0.25, 1.0, 0.05, 0.45, 0.3]
+    for index in (2, 3):
+        values = 2 * np.array(inputs)
+        values[1] = 1.2
+        values[index] *= 1.004
+        assert samples_to_valid(values, inputs, 2.0, 5e-3, 0.5) == (0, 1)
+        values[index] *= 1.002
+        assert samples_to_valid(values, inputs, 2.0, 5e-3, 0.5) == (index - 1, 1)
+
+
 def test_samples_that_never_recover_fail():
     with pytest.raises(MeasureError, match="never become valid"):
         samples_to_valid(outputs(INPUTS, [1, 5, 8]), INPUTS, 2.0, 1e-3, 0.5)

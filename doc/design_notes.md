@@ -69,3 +69,47 @@ The sinks of the VBP diode and of the IBNC mirror had cascodes biased from a PMO
 The 2 pF reservoirs on VBN, VBP and VBPC recover from a 1 pF switched load in 78 to 98 ns, 104 to 141 ns and more than 200 ns (bias_dc at the four corners), slower than the 60 ns of PR in fast mode. The diodes' gm is bounded by the bias budget.
 
 - Not fixed in the first cut. The error that PR leaves on the coupled gates is stored by the auto-zero, and it sets bias currents only.
+
+## Drawn fingers conduct more than one wide device
+
+A single pfet of W = 60 um drew 80 uA where 24 separate fingers of 2.5 um at the same bias drew 109.5 uA and one device with nf = 24 drew 102 uA (scratch DC deck, tt). The narrow-width terms of the kit's model depend on the finger width, so a schematic with one wide device does not describe the drawn core.
+
+- Fix: every device of the core is written with nf and 2 um fingers, as drawn, and each mode-switched part is a whole number of fingers.
+
+## The revised core woke up dead at ss_hot
+
+In the first settle_fast run of the revised core at ss_hot the outputs left reset at 0.655 V, the auto-zero common-mode loop turned positive once the tail went into triode, and the stage settled into a state with both outputs near 0 V, X1 and X2 at VDD and the tail 0.3 V below ground level of the pair. Three attempts were recorded (settle_fast, ss_hot).
+
+- Followers from CMT to the core inputs, which kick in P2. The nested block answered the 0.9 V common-mode step and held X high, and recovery took 4 us.
+- Rescue devices of 4 um on D1 and D2, gated by CMT. A new equilibrium formed with X at VBX + 0.11 V and the outputs at 0.1 to 0.3 V.
+- Fix: rescue devices as wide as the pair (ML1 and ML2, 42 um), from the pair's drains to the tail and gated by CMT. When the pair turns off, CMT rises and they carry the tail current, so the first-stage outputs come down and the pair turns on again. The stage recovers within 0.6 us at ss_hot, and the recovery bench with a plus or minus 1 V sample and no reset reads 1 sample at tt.
+
+## The first-stage common-mode loop was positive in the auto-zero phase
+
+With PR closed the coupled gates of the nested block are clamped, and the first-stage CMFB loop read +13 dB at 10 kHz with the sign of positive feedback (loop_fast, ct loop, tt). Its control is referred to VBX through sense capacitors that the auto-zero phase refreshes.
+
+- Fix: while PR is high, two ties (XST1 and XST2 in the CMFB, an NMOS of 8 um in series with 4 kohm of res_high_po) hold X1 and X2 near VBX. The ct loop in the auto-zero phase is now negative with its crossover in band, and the ct loops of the other phases stay below unity (loop_fast, tt).
+
+## Two nested coupling units made a doublet
+
+With four units of K2 (the coupling capacitors onto the second-stage PMOS gates) the settling tail showed a slow doublet and settle_fast read 67.9 ns at ss_hot (settle_fast, schematic).
+
+- Fix: K2 has two units. settle_fast read 56.5 ns at ss_hot (same bench) and the slew boost still reads 3.58 at tt (slew, schematic).
+
+## PR in the gap between the phases ratcheted the common mode
+
+Moving PR into the non-overlap gap between P2 and P1 shortened the auto-zero phase, but each restore then started from the previous P2's common mode, so the first-stage common mode stepped from sample to sample and the drawn core read a gain of 2.024 (function, extracted core, tt, that timing).
+
+- Fix: the timing of the architecture stays (PR from tick 0 to 6, inside P1). A later run showed that the 2.024 of the drawn core had a second cause in the layout (see the note on output coupling).
+
+## The nulling-resistor switch opened at ss_cold
+
+The MODE switch that shorts the slow-mode part of each nulling resistor was a 4 um NMOS. At ss_cold its resistance grew to several kohm, the zero moved and the amplification margin fell to 18 deg in fast mode and 14 deg in the auto-zero phase (loop_fast, ss_cold, schematic).
+
+- Fix: XSNL and XSNR are ten fingers of 4 um (40 um) with a PMOS beside each. The margins read 102 deg (amplification) and 54.1 deg (auto-zero) at ss_cold (loop_fast, schematic).
+
+## The start-up band judged the gain error
+
+Start-up was first judged with a band of 0.1% around twice the input. The stage's steady output at 0.5 V of input lies 0.96 mV (0.1%) below 1 V at tt, a static gain error well inside the function row, so the figure read where that error first stayed below 1 mV, 3.14 us in fast mode (startup, schematic, tt), not when the stage had started.
+
+- Fix: a valid sample is one that the function row would accept, within 0.5% of twice its input, in the start-up and recovery measurements alike. Start-up then reads 1.14 us (fast first), 1.90 us (slow first) and 1.24 us after a 100 ns reset, and recovery 1 sample (startup and recovery, schematic, tt).
