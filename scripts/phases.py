@@ -19,6 +19,7 @@ SCHEDULES = {
     "function_fast": [("reset", FAST, 1, 0)] * 2 + [("run", FAST, 1, 0)] * 10,
     "power": [("reset", FAST, 1, 0)] * 2 + [("run", FAST, 1, 0)] * 6 + [("run", SLOW, 0, 0)] * 4,
     "recovery": [("reset", FAST, 1, 0)] * 2 + [("run", FAST, 1, 0)] * 12,
+    "stress": [("reset", FAST, 1, 0)] * 2 + [("run", FAST, 1, 0)] * 7,
 }
 
 # Benches that run several schedules from one deck: each phase is the sum of one source per
@@ -52,10 +53,12 @@ MULTI = {
 }
 
 # Differential inputs, one a sample after reset. The recovery schedule has one sample of +1 V and one of
-# -1 V, twice the input range.
+# -1 V, twice the input range. The stress schedule holds full scale, alternates it and ends with both
+# over-range samples.
 INPUTS = {
     "function_fast": [0.5, -0.125, 0.375, -0.5, 0.125, -0.375, 0.25, -0.25, 0.5, -0.5],
     "recovery": [0.25, 1.0, -0.3, 0.4, -0.2, 0.45, -1.0, 0.3, -0.15, 0.35, -0.4, 0.2],
+    "stress": [0.5, 0.5, -0.5, 0.5, -0.5, 1.0, -1.0],
 }
 
 

@@ -39,13 +39,14 @@ XSTART2 VDD VDD charge_gate_b VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=
 * BOOST CAPACITOR
 XCB top bottom sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 $ 0.36 V of lift on the P1 line at ss_cold
 XCHARGE VDD charge_gate top VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ refills the line charge within the plain tick
-XHOLD top LINE VDD top sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ charges top to VDD through a long reset
+XHOLD VDD VDD top VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeps top within a threshold of VDD through a long reset
 
 * LINE SWITCH
 XPASS LINE pass_gate top top sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ line from 0 to VDD in about 1 ns, slow enough for XCHARGE to hold top
 XPASSOFF pass_gate LINE top top sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPASSPROT pass_gate VDD pass_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ VDD on its gate keeps the lifted top off XPASSON
-XPASSON pass_mid EN bottom VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPASSPLAIN pass_mid plain VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XPASSON, turns XPASS on for the plain interval
+XPASSON pass_mid boost bottom VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass_gate follows bottom only while boost is high
 
 * LINE PULL-DOWN
 XPROT LINE VCM pull_mid VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ VCM on its gate keeps the lifted line off XPULL and its own oxide within VDD
@@ -67,21 +68,25 @@ XLGP lift_gate boost VCM VCM sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 * BOOST CONTROL
 * The lift ends with EN, so the auto-zero gates open at tick 8 while P1B stays high until tick 9.
 * XPRECHARGE turns on before the pull-down lets go and off before it pulls, so GATE is never left
-* floating to take the charge of a switching device. late starts the lift about 0.4 ns after boost.
+* floating to take the charge of a switching device. late starts the lift a few tenths of a ns after
+* boost. Its delay comes from capacitors on short inverters, because long-channel inverters kicked
+* late_n and late beyond the rails through their gate-drain charge.
 * ground lets bottom go with boost but takes it down only with late, once GATE is low, so that XTRACK
 * draws nothing from B at the end.
 XNANDN1 boost_n EN nand_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small logic
 XNANDN2 nand_mid BST VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNANDP1 boost_n EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNANDP2 boost_n BST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XINVN boost boost_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XINVN boost boost_n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice XINVP, holds boost at ground at the end of the lift
 XINVP boost boost_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPULLN pull boost VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the gate pull-down and XGROUND
 XPULLP pull boost VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLATEN1 late_n boost VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, delays the start of the lift
-XLATEP1 late_n boost VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLATEN2 late late_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLATEP2 late late_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLATEN1 late_n boost VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the capacitors set the delay
+XLATEP1 late_n boost VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCLATE1 late_n VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 18 fF, large against the gate-drain capacitance of the inverters
+XLATEN2 late late_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLATEP2 late late_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCLATE2 late VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ also damps the charge that kick returns through XKICKN and XKICKP
 XGNDN1 ground boost VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives XGROUND
 XGNDN2 ground late VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XGNDP1 gnd_mid boost VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -110,7 +115,7 @@ XPROT GATE VDD pull_mid VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 p
 XPULL pull_mid pull VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * TRACKING
-XGROUND bottom ground VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGROUND bottom ground pull_mid VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTRACK B GATE bottom VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ bottom follows B
 .ends goaz_boot
 

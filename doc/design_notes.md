@@ -69,3 +69,21 @@ The sinks of the VBP diode and of the IBNC mirror had cascodes biased from a PMO
 The 2 pF reservoirs on VBN, VBP and VBPC recover from a 1 pF switched load in 78 to 98 ns, 104 to 141 ns and more than 200 ns (bias_dc at the four corners), slower than the 60 ns of PR in fast mode. The diodes' gm is bounded by the bias budget.
 
 - Not fixed in the first cut. The error that PR leaves on the coupled gates is stored by the auto-zero, and it sets bias currents only.
+
+## Long-channel delay inverters kicked late beyond the rails
+
+The two inverters that make late in goaz_boot had 0.5 um channels. At each edge of boost their gate-drain charge kicked late_n and late up to 0.29 V beyond the rails before they switched, so XLATEP2 and XLATEN2 saw 0.285 V over VDD at tt, 0.309 V at ss_cold and 0.323 V at ff_cold (stress on the schematic).
+
+- Fix: the inverters are short and the delay comes from 18 fF MIM capacitors on late_n and late. XINVN is doubled so that boost holds at ground at the end of the lift. The stress figure is now 0.116 V at tt, 0.108 V at ss_cold, 0.107 V at ss_hot and 0.121 V at ff_cold (stress on the schematic).
+
+## A timed return of kick overstressed the kick devices
+
+We replaced the slow pull-up of kick with a NAND of late and a delayed copy, so that kick returns to VDD a few ns into the lift. At the end of the lift pass_gate jumps up by about a supply while kick is held only by a 0.42 um pfet, and kick was pushed far above VDD. XKICKN2 read 0.621 V over VDD at tt and 1.886 V at ff_cold (stress on the schematic).
+
+- Fix: kick keeps its long-channel pull-up XKICKP. A strong pull-up on kick during the precharge window and a shorter XKICKP (l = 1 um) were also tried and read 0.258 V and 0.139 V over VDD at tt (stress on scratch copies of goaz_boot). The faster return lifts pass_gate above top at the end of the lift.
+
+## Logic edges overshoot the rails
+
+The remaining stress comes from ordinary logic nodes of the boosters and bootstraps. Kick, plain_n, boost and the outputs of the NAND gates are pushed past the rails by the capacitors they drive or by the gate-drain charge of their drivers. The worst read 0.08 to 0.12 V over VDD, at XKICKN and XKICKP at tt, ss_hot and ff_cold and at XPLINVP at ss_cold (stress on the schematic). The devices with a terminal on a lifted node stay within 0.051 V of VDD.
+
+- Not fixed. Every such node needs either a slower edge or a larger load than its coupling. The stress bench prints the worst device and writes every peak to oxide_peaks.txt.
