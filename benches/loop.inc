@@ -37,6 +37,9 @@ while k <= $#states
   alter vinjn ac = -0.5
   ac dec 20 10 $ac_stop
   let tv = -(v(aop)-v(aon))/(v(outp)-v(outn))
+  let beta = mag((v(xdut.tp)-v(xdut.tn))/(v(outp)-v(outn)))
+  meas ac feedback_factor find beta at=1e6
+  echo "feedback_factor_{$state} = $&feedback_factor"
   set voltage_plot = $curplot
   alter vinjp ac = 0
   alter vinjn ac = 0

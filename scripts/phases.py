@@ -23,6 +23,7 @@ SCHEDULES = {
     "function_fast": [("brief", FAST, 1, BRIEF)] + [("run", FAST, 1, 0)] * 10,
     "power": [("brief", FAST, 1, BRIEF)] + [("run", FAST, 1, 0)] * 3 + [("run", SLOW, 0, 0)] * 3,
     "recovery": [("brief", FAST, 1, BRIEF)] + [("run", FAST, 1, 0)] * 12,
+    "stress": [("brief", FAST, 1, BRIEF)] + [("run", FAST, 1, 0)] * 7,
 }
 
 # Benches that run several schedules from one deck: each phase is the sum of one source per
@@ -56,10 +57,12 @@ MULTI = {
 }
 
 # Differential inputs, one a sample after reset. The recovery schedule has one sample of +1 V and one of
-# -1 V, twice the input range.
+# -1 V, twice the input range. The stress schedule holds full scale, alternates it and ends with both
+# over-range samples.
 INPUTS = {
     "function_fast": [0.5, -0.125, 0.375, -0.5, 0.125, -0.375, 0.25, -0.25, 0.5, -0.5],
     "recovery": [0.25, 1.0, -0.3, 0.4, -0.2, 0.45, -1.0, 0.3, -0.15, 0.35, -0.4, 0.2],
+    "stress": [0.5, 0.5, -0.5, 0.5, -0.5, 1.0, -1.0],
 }
 
 

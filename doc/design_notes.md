@@ -113,3 +113,21 @@ The MODE switch that shorts the slow-mode part of each nulling resistor was a 4 
 Start-up was first judged with a band of 0.1% around twice the input. The stage's steady output at 0.5 V of input lies 0.96 mV (0.1%) below 1 V at tt, a static gain error well inside the function row, so the figure read where that error first stayed below 1 mV, 3.14 us in fast mode (startup, schematic, tt), not when the stage had started.
 
 - Fix: a valid sample is one that the function row would accept, within 0.5% of twice its input, in the start-up and recovery measurements alike. Start-up then reads 1.14 us (fast first), 1.90 us (slow first) and 1.24 us after a 100 ns reset, and recovery 1 sample (startup and recovery, schematic, tt).
+
+## Long-channel delay inverters kicked late beyond the rails
+
+The two inverters that make late in goaz_boot had 0.5 um channels. At each edge of boost their gate-drain charge kicked late_n and late up to 0.29 V beyond the rails before they switched, so XLATEP2 and XLATEN2 saw 0.285 V over VDD at tt, 0.309 V at ss_cold and 0.323 V at ff_cold (stress on the schematic).
+
+- Fix: the inverters are short and the delay comes from 18 fF MIM capacitors on late_n and late. XINVN is doubled so that boost holds at ground at the end of the lift. The stress figure is now 0.116 V at tt, 0.108 V at ss_cold, 0.107 V at ss_hot and 0.121 V at ff_cold (stress on the schematic).
+
+## A timed return of kick overstressed the kick devices
+
+We replaced the slow pull-up of kick with a NAND of late and a delayed copy, so that kick returns to VDD a few ns into the lift. At the end of the lift pass_gate jumps up by about a supply while kick is held only by a 0.42 um pfet, and kick was pushed far above VDD. XKICKN2 read 0.621 V over VDD at tt and 1.886 V at ff_cold (stress on the schematic).
+
+- Fix: kick keeps its long-channel pull-up XKICKP. A strong pull-up on kick during the precharge window and a shorter XKICKP (l = 1 um) were also tried and read 0.258 V and 0.139 V over VDD at tt (stress on scratch copies of goaz_boot). The faster return lifts pass_gate above top at the end of the lift.
+
+## Logic edges overshoot the rails
+
+The remaining stress comes from ordinary logic nodes of the boosters and bootstraps. Kick, plain_n, boost and the outputs of the NAND gates are pushed past the rails by the capacitors they drive or by the gate-drain charge of their drivers. The worst read 0.08 to 0.12 V over VDD, at XKICKN and XKICKP at tt, ss_hot and ff_cold and at XPLINVP at ss_cold (stress on the schematic). The devices with a terminal on a lifted node stay within 0.051 V of VDD.
+
+- Not fixed. Every such node needs either a slower edge or a larger load than its coupling. The stress bench prints the worst device and writes every peak to oxide_peaks.txt.
