@@ -1,6 +1,7 @@
 import re
 import sys
 from collections import defaultdict
+from itertools import count
 from pathlib import Path
 
 import klayout.db as db
@@ -145,17 +146,17 @@ SCHEMATIC = [Path(__file__).resolve().parent.parent / "spice" / name for name in
 # from left to right, "CAL/CCL" being a column with CAL next to the transistors and CCL beyond it. The
 # bottom array faces up and the top array faces down.
 ROWS = [
-    ("n", [(2, "MEB MEBF*8 MEB MNB MNBF*8 MNB"), (4, "RGNB RGTB"), (4, "RGPB"), (4, "RGPCL"), (4, "RGP1L"),
-           (4, "RGP2L"), (5, "SWN*2"), (4, "RGP2R"), (4, "RGP1R"), (4, "RGPCR"), (4, "RGPA"), (4, "RGTA RGNA"),
-           (2, "MNA MNAF*8 MNA MEA MEAF*8 MEA")]),
+    ("n", [(2, "MEB MEBF*8 MEB MNB MNBF*8 MNB"), (4, "RGNB RGTB"), (4, "RGPB"), (4, "RGPCL"), (1, "GP1L"),
+           (4, "RGP1L"), (4, "RGP2L"), (5, "SWN*2"), (4, "RGP2R"), (4, "RGP1R"), (1, "GP1R"), (4, "RGPCR"),
+           (4, "RGPA"), (4, "RGTA RGNA"), (2, "MNA MNAF*8 MNA MEA MEAF*8 MEA")]),
     ("p", [(0.5, "GU2L"), (4, "SPL"), (5, "SWP*2"), (0.5, "GU1L"), (2, "MDBF*4 MDB MPB MPBF*4"), (2, "MP1 MP1F*4"),
            (2, "- MS1F*2 MS2F*2 -"), (2, "- MS1 MS2 -"), (2, "- MS2F*2 MS1F*2 -"), (2, "MP2F*4 MP2"),
            (2, "MPAF*4 MPA MDA MDAF*4"), (0.5, "GU1R"), (5, "SWP*2"), (4, "SPR"), (0.5, "GU2R")]),
     ("n", [(2, "MT MTF*4 MTBF*4 MTB"), (4, "SC1*2"), (2, "MC1 MC1F*8 MC1"), (7, "MF"),
            (7, "- ML1*6 M1*2 M2*4 M1*2 ML2*6 -"), (4, "SW1*2"), (2, "MC2 MC2F*8 MC2"), (4, "SC2*2"),
            (2, "MTA MTAF*4 MTF*4 MT")]),
-    ("n", [(1, "GP1L"), (4, "GP2L"), (4, "SNL*10"), (2, "MNCL MN2L*3 MNCL MN2LF*6 MNCLF*8 MN2LF*6"), (5, "SW2*12"),
-           (2, "MN2RF*6 MNCRF*8 MN2RF*6 MNCR MN2R*3 MNCR"), (4, "SNR*10"), (4, "GP2R"), (1, "GP1R")]),
+    ("n", [(4, "GP2L"), (4, "SNL*10"), (2, "MNCL MN2L*3 MNCL MN2LF*6 MNCLF*8 MN2LF*6"), (5, "SW2*12"),
+           (2, "MN2RF*6 MNCRF*8 MN2RF*6 MNCR MN2R*3 MNCR"), (4, "SNR*10"), (4, "GP2R")]),
     ("n", [(None, "RD"), (2, "MCR*2")]),
     ("n", [(None, "RZL"), (None, "RSL"), (None, "~RSR"), (None, "~RZR")]),
     ("p", [(2, "MP2LF*16 MP2L*4"), (2, "MP2L*4 MP2LF*16"), (2, "MP2RF*16 MP2R*4"), (2, "MP2R*4 MP2RF*16")]),
@@ -167,6 +168,12 @@ CAPS_TOP = "CAL/CCL/CCL/CCL*5 CBN/CBN CAR/CCR/CCR/CCR*5"
 MIRROR = """X1/X2 D1/D2 D1F/D2F PC1A/PC2A PC1B/PC2B GP1L/GP1R GP1LF/GP1RF GPCL/GPCR GP2L/GP2R GP2LF/GP2RF OUTP/OUTN
     ZL1/ZR1 ZL2/ZR2 INP/INN GNA/GNB GPA/GPB DPA/DPB DNA/DNB GTA/GTB"""
 
+# A gate restored only while PR is high takes up at DC whatever couples onto it, so a wire of the
+# first-stage outputs or the op-amp outputs beside one changes the op-amp's gain. Their tracks keep at
+# least one level between them, and their trunks keep APART_PITCH apart.
+FLOATING = "GP1L GP1R GP1LF GP1RF GPCL GPCR GP2L GP2R GP2LF GP2RF GTA GTB GNA GNB GPA GPB"
+SWINGING = "X1 X2 OUTP OUTN"
+
 # RULES
 GRID = 5                        # nm
 SD = 0.29                       # contacted source or drain
@@ -176,6 +183,7 @@ STRIP_GAP = 0.7
 HEAD, RES_MARGIN = 2.1, 0.6     # resistor head beyond the body
 TRACK, PITCH = 0.37, 0.55       # met2 tracks
 TRUNK, TRUNK_PITCH = 0.4, 0.8   # met3 trunks
+APART_PITCH = 3.2               # trunks of a floating gate and a swinging net
 MIM_SHARED, MIM_APART = 1.0, 1.6  # unit gaps with one bottom plate or two
 MIM_CLEAR = 1.5                 # unrelated met3 from a capm edge
 PATCH = 3.2                     # met4 and via3 on a top plate
@@ -558,7 +566,7 @@ class Strip:
 
 # ROUTING
 
-def allocate(pins, channels, middles, arrays, top, extent, mirror):
+def allocate(pins, channels, middles, arrays, top, extent, mirror, apart):
     """Trunk positions: the capacitors' pins within their plates, then one trunk for every other
     net on more than one track. Returns None where the lane wires of the two arrays collide."""
     trunks = []
@@ -589,7 +597,8 @@ def allocate(pins, channels, middles, arrays, top, extent, mirror):
                            "range": (-extent, extent), "cap": None})
     def free(trunk, x, placed):
         return trunk["range"][0] <= x <= trunk["range"][1] and all(
-            abs(x - other["x"]) > TRUNK_PITCH - 1e-6 or other["high"] < trunk["low"] or other["low"] > trunk["high"]
+            abs(x - other["x"]) > (APART_PITCH if {trunk["net"], other["net"]} in apart else TRUNK_PITCH) - 1e-6
+            or other["high"] < trunk["low"] or other["low"] > trunk["high"]
             for other in placed)
 
     def near(trunk, x):
@@ -626,7 +635,7 @@ def allocate(pins, channels, middles, arrays, top, extent, mirror):
     return trunks
 
 
-def build(cell, devices, rows, caps, mirror, labels):
+def build(cell, devices, rows, caps, mirror, apart, labels):
     """Draws the rows between the bottom and top cap arrays. Every pin drops onto a met2 track of its
     net along its row: up from sources, drains and taps, down from gates. Met3 trunks join a net's
     tracks across the rows, and a capacitor's pin is itself a trunk."""
@@ -701,7 +710,7 @@ def build(cell, devices, rows, caps, mirror, labels):
     # bottom array's, shift the top array by a trunk pitch and try again.
     for shift in (0, 0.8, -0.8, 1.6, -1.6, 2.4, -2.4):
         arrays[1] = arrays[1][:2] + (snap(arrays[1][2] + shift),)
-        trunks = allocate(pins, channels, middles, arrays, top, extent, mirror)
+        trunks = allocate(pins, channels, middles, arrays, top, extent, mirror, apart)
         if trunks:
             break
         arrays[1] = arrays[1][:2] + (snap(arrays[1][2] - shift),)
@@ -724,8 +733,12 @@ def build(cell, devices, rows, caps, mirror, labels):
         spans = {net: (snap(min(where) - 0.25), snap(max(where) + 0.25)) for net, where in xs.items()}
         levels = []
 
-        def fits(span, index):
-            return index >= len(levels) or all(b2 + 0.3 <= span[0] or span[1] + 0.3 <= b1 for b1, b2 in levels[index])
+        def fits(net, span, index):
+            for near in range(max(index - 2, 0), min(index + 3, len(levels))):
+                for b1, b2, other in levels[near]:
+                    if b2 + 0.3 > span[0] and span[1] + 0.3 > b1 and (near == index or {net, other} in apart):
+                        return False
+            return True
 
         for net in sorted(spans, key=lambda net: spans[net]):
             if (channel, net) in tracks:
@@ -737,11 +750,11 @@ def build(cell, devices, rows, caps, mirror, labels):
                 group = [(net, 0), (twin, 0)]
             else:
                 group = [(net, 0), (twin, 1)]
-            index = next(n for n in range(len(levels) + 2) if all(fits(spans[g], n + step) for g, step in group))
+            index = next(n for n in count() if all(fits(g, spans[g], n + step) for g, step in group))
             for member, step in group:
                 while len(levels) <= index + step:
                     levels.append([])
-                levels[index + step].append(spans[member])
+                levels[index + step].append((*spans[member], member))
                 tracks[channel, member] = (*spans[member], index + step)
         depth[channel] = len(levels)
 
@@ -867,7 +880,8 @@ def main(path):
     layout.dbu = 0.001
     pairs = [word.split("/") for word in MIRROR.split()]
     mirror = {a: b for pair in pairs for a, b in (pair, pair[::-1])}
-    build(layout.create_cell("goaz_ota"), DEVICES, ROWS, (CAPS_BOTTOM, CAPS_TOP), mirror, PORTS + PROBES)
+    apart = [{gate, net} for gate in FLOATING.split() for net in SWINGING.split()]
+    build(layout.create_cell("goaz_ota"), DEVICES, ROWS, (CAPS_BOTTOM, CAPS_TOP), mirror, apart, PORTS + PROBES)
     layout.write(path)
 
 

@@ -69,3 +69,25 @@ The sinks of the VBP diode and of the IBNC mirror had cascodes biased from a PMO
 The 2 pF reservoirs on VBN, VBP and VBPC recover from a 1 pF switched load in 78 to 98 ns, 104 to 141 ns and more than 200 ns (bias_dc at the four corners), slower than the 60 ns of PR in fast mode. The diodes' gm is bounded by the bias budget.
 
 - Not fixed in the first cut. The error that PR leaves on the coupled gates is stored by the auto-zero, and it sets bias currents only.
+
+## An output wire beside a floating gate capped the op-amp gain
+
+On the first drawing of the core the op-amp's DC gain in place read 46.5 dB against about 100 dB on the schematic, and the stage's gain read 2.024 to 2.031 (gain and function at tt on that extraction). Deleting groups of wiring capacitors from the extracted netlist traced it to 2.44 fF from OUTP to GP1LF and 2.45 fF from OUTN to GP1RF. The GP1L switch sat in row 4 with the second-stage sinks, so the GP1LF track ran for 17 um on the level next to OUTP's.
+
+GP1L and GP1R hold no DC level of their own. They are restored only while PR is high, and in fast mode GP1LF follows GP1L. A coupling from OUTP therefore acts at DC: OUTP rises, GP1L rises, MS1 and MS1F pass less current into X1, X1 falls and OUTP rises further. This positive loop limits the gain to about 1/k, with k = (C_couple/C_node)·(gm_p/gm_1). Note that every gate restored only through PR carries the same hazard (GP1L, GP1R, GPCL, GPCR, GP2L, GP2R, GTA, GTB, GNA, GNB, GPA, GPB and the mode-switched fingers' gates).
+
+- Fix: the GP1L and GP1R switches moved to row 1 beside RGP1L and RGP1R, so GP1LF and GP1RF stay between rows 1 and 2. The script also keeps the met2 tracks of those gates at least one level away from the tracks of X1, X2, OUTP and OUTN, and their met3 trunks 3.2 um apart.
+- Result: no capacitor is left between OUTP or OUTN and any first-stage floating gate. The gain reads 2.0006 to 2.0071 (function at tt, run in build/signoff/l4_function), against 2.0009 to 2.0074 on the schematic, and the op-amp's DC gain reads 88.9 to 89.1 dB in fast mode at the three output levels and 102.7 dB in slow mode at the first (gain of goaz_ota at tt, run in build/signoff/l4_gain). That run stopped at its 30-minute time-out before the last two slow-mode levels, so its row has no figure yet.
+
+The couplings left on the second-stage gates are listed below (`signoff extract signoff/goaz_ota.toml goaz_ota`, before and after the fix).
+
+| Pair | Before, fF | After, fF |
+|---|---|---|
+| OUTP to GP1LF | 2.44 | 0 |
+| OUTN to GP1RF | 2.45 | 0 |
+| OUTP to GP2LF | 3.68 | 3.67 |
+| OUTP to GP2L | 1.68 | 1.73 |
+| X1 to GP2L | 11.60 | 11.00 |
+| X1 to GP1LF | 0.64 | 0.20 |
+
+The remaining couplings on GP2L and GP2LF are mostly inside the devices and the arrays, so routing cannot remove them. Each drain column of MP2L and MP2LF couples about 0.19 fF to its gates, which gives about 3.1 fF on GP2LF and 0.8 fF on GP2L (Magic extraction of a single MP2LF strip). X1 to GP2L is mostly the fringe of CAL's met4 patches over its own bottom plate, in parallel with CAL. The couplings from OUTP are local negative feedback, because OUTP rising on GP2L lowers the current of MP2L, and X1 to GP2L adds to the push-pull path that CAL already makes.
