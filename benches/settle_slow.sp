@@ -4,9 +4,9 @@ goaz settling to 0.1 percent, slow mode
 .include fixture.inc
 .include phases/settle_slow.inc
 .csparam t_end={t_end}
-.csparam t_phase2={t_p1_2+500n}
-.csparam t_rest={t_p1_2+490n}
-.csparam t_phase2_end={t_p1_2+950n}
+.csparam t_phase2={t_p1_4+500n}
+.csparam t_rest={t_p1_4+490n}
+.csparam t_phase2_end={t_p1_4+950n}
 
 * SUPPLY
 vvdd vdd_source 0 dc {vdd}

@@ -17,7 +17,7 @@ HOLD_FAST, HOLD_SLOW = 0.4e-6, 0.6e-6  # frozen phases rest this long before an 
 # Freeze runs a sample up to tick extra[0] and then holds every phase for extra[1] seconds.
 SCHEDULES = {
     "settle_fast": [("brief", FAST, 1, BRIEF)] + [("run", FAST, 1, 0)] * 2 + [("long", FAST, 1, 1e-6)],
-    "settle_slow": [("brief", SLOW, 0, BRIEF)] + [("run", SLOW, 0, 0)] * 2 + [("long", SLOW, 0, 2e-6)],
+    "settle_slow": [("brief", SLOW, 0, BRIEF)] + [("run", SLOW, 0, 0)] * 4 + [("long", SLOW, 0, 2e-6)],
     "psrr": [("brief", FAST, 1, BRIEF)] + [("run", FAST, 1, 0)] + [("long", FAST, 1, 1.4e-6)],
     "run_fast": [("brief", FAST, 1, BRIEF)] + [("run", FAST, 1, 0)] * 3,
     "function_fast": [("brief", FAST, 1, BRIEF)] + [("run", FAST, 1, 0)] * 10,
