@@ -42,12 +42,16 @@ XCP_P2 P2C p2_buf VDD VDD sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436
 * The boost lines need no complement, so they are plain buffers.
 XB1N_P1B p1b_inv P1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XB1P_P1B p1b_inv P1B VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XB1C_P1B p1b_inv VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 8 fF, a slower edge here kicks P1BT less through XTN_P1B and XTP_P1B
 XTN_P1B P1BT p1b_inv VSS VSS sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 $ booster and two bootstrap inputs and wire, about 40 fF
 XTP_P1B P1BT p1b_inv VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XTC_P1B P1BT VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 18 fF, damps the fall of P1BT
 XB1N_P2B p2b_inv P2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XB1P_P2B p2b_inv P2B VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XB1C_P2B p2b_inv VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ as XB1C_P1B
 XTN_P2B P2BT p2b_inv VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ booster and two bootstrap inputs and wire, about 40 fF
 XTP_P2B P2BT p2b_inv VDD VDD sky130_fd_pr__pfet_01v8 w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18
+XTC_P2B P2BT VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ as XTC_P1B
 
 * PR DRIVER
 XINN_PR pr_inv PR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum

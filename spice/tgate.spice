@@ -9,22 +9,27 @@
 * end, boost stops the lift, and ground and then pull take bottom and the line down.
 XBSTN bst_n BST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small logic
 XBSTP bst_n BST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCBST bst_n VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 18 fF, large against the gate-drain charge of XBSTN, XBSTP and XBOP2
 XPLN1 plain ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPLN2 plain BST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPLP1 pl_mid ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPLP2 plain BST pl_mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPLINVN plain_n plain VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPLINVP plain_n plain VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCPLAIN plain_n VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 18 fF, twice XCD2, damps what the pump returns onto plain_n
 XBON1 boost ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBON2 boost bst_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBOP1 bo_mid ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBOP2 boost bst_n bo_mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCBOOST boost VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 18 fF, holds boost while bottom lifts under XLIFTN and XPASSON
 XGDN ground boost VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives XGROUND
 XGDP ground boost VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XPDN1 pull EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the line pull-down
 XPDN2 pull boost VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPDP1 pd_mid EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow rise, so the line falls after bottom
 XPDP2 pull boost pd_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCPULL pull VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 18 fF, so the fall of boost does not kick pull below ground
+XCPDMID pd_mid VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 8 fF, holds pd_mid near VDD while boost rises with XPDP1 off
 
 * GATE DOUBLER OF THE CHARGE DEVICE
 * charge_gate is pumped to 2 VDD for the plain interval only, so XCHARGE holds the capacitor at VDD
@@ -79,8 +84,10 @@ XNANDP1 boost_n EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 XNANDP2 boost_n BST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XINVN boost boost_n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice XINVP, holds boost at ground at the end of the lift
 XINVP boost boost_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCBOOST boost VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 18 fF, holds boost while pre_mid rises under XPRECHARGE
 XPULLN pull boost VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the gate pull-down and XGROUND
 XPULLP pull boost VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCPULL pull VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 18 fF, large against the gate-drain charge of XPULLN and XPULLP
 XLATEN1 late_n boost VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the capacitors set the delay
 XLATEP1 late_n boost VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCLATE1 late_n VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 18 fF, large against the gate-drain capacitance of the inverters
@@ -91,6 +98,7 @@ XGNDN1 ground boost VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 XGNDN2 ground late VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XGNDP1 gnd_mid boost VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XGNDP2 ground late gnd_mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCGNDMID gnd_mid VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 8 fF, holds gnd_mid near VDD while late rises with XGNDP1 off
 
 * BOOST CAPACITOR
 XCB top bottom sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ k near 0.87 with one switch gate
@@ -103,9 +111,10 @@ XCHARGE top GATE VDD top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 * touches bottom, which dips while top charges GATE.
 XPRECHARGE VDD boost pre_mid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off once GATE is above VDD
 XPREPROT pre_mid VDD GATE VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ VDD on its gate keeps the lifted gate off XPRECHARGE
-XKICKN kick late VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast fall starts the lift
+XKICKN kick late VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast fall starts the lift, holds kick at ground when pass_gate drops at the end
 XKICKP kick late VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ very long, so kick returns over tens of ns and lifts nothing at the end
 XCKICK pass_gate kick sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ takes pass_gate about 0.7 VDD down from top
+XCKICKLOAD kick VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ about 70 fF, four times XCKICK, so that pass_gate moves kick little
 XPASS GATE pass_gate top top sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPASSOFF pass_gate GATE top top sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds pass_gate at top against the slow return of kick
 XPASSHOLD pass_gate GATE bottom VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds pass_gate at bottom while GATE is up

@@ -128,6 +128,29 @@ We replaced the slow pull-up of kick with a NAND of late and a delayed copy, so 
 
 ## Logic edges overshoot the rails
 
-The remaining stress comes from ordinary logic nodes of the boosters and bootstraps. Kick, plain_n, boost and the outputs of the NAND gates are pushed past the rails by the capacitors they drive or by the gate-drain charge of their drivers. The worst read 0.08 to 0.12 V over VDD, at XKICKN and XKICKP at tt, ss_hot and ff_cold and at XPLINVP at ss_cold (stress on the schematic). The devices with a terminal on a lifted node stay within 0.051 V of VDD.
+The remaining stress comes from ordinary logic nodes of the boosters, the bootstraps and the boost-line drivers. They are pushed past the rails by the capacitors they drive or by the gate-drain charge of their drivers. Before the fix the worst read 0.116 V over VDD at tt, 0.108 V at ss_cold, 0.107 V at ss_hot and 0.121 V at ff_cold, at XKICKN and XKICKP of the feedback bootstraps and at XPLINVP of XBP2 at ss_cold (stress on the schematic).
 
-- Not fixed. Every such node needs either a slower edge or a larger load than its coupling. The stress bench prints the worst device and writes every peak to oxide_peaks.txt.
+- Kick was the worst node. At the end of the lift pass_gate drops by about 0.3 V while late still holds XKICKN on, and at the start it rises with top while only XKICKP holds kick. Fix: kick carries about 70 fF to ground (XCKICKLOAD, four times XCKICK) and XKICKN is 2 um wide. The kick devices now read 0.034 to 0.040 V over VDD at the four corners.
+- Fix for the other nodes: each node that a gate stack or a large device kicks carries a MIM load to ground. These are bst_n, plain_n, boost, pull and pd_mid in goaz_boost, boost, pull and gnd_mid in goaz_boot, and p1b_inv, p2b_inv, P1BT and P2BT in goaz_drv.
+- Not fixed. Every corner still reads above VDD:
+
+| Corner | Before (V) | After (V) | Worst device after |
+|---|---|---|---|
+| tt | 0.116 | 0.063 | XGNDP2 and XGNDN2 of xsfp.xboot |
+| ss_cold | 0.108 | 0.076 | Devices gated by boost of xsap.xboot |
+| ss_hot | 0.107 | 0.075 | XNANDP1 of xsap.xboot, gated by P1ET |
+| ff_cold | 0.121 | 0.083 | XGNDP2 and XGNDN2 of xsfp.xboot |
+
+The figures are from stress on the schematic. The devices with a terminal on a lifted node read 0.044 to 0.057 V over VDD, the worst being XPASSPROT of XBP1. The switch resistances, the gain (2.0007 to 2.0057, function at tt) and settle_fast_fine hold. settle_fast reads 54.3 ns against 53.3 ns for the stage without the loads (ss_cold, schematic).
+
+Several of the remaining peaks change sign from one time point to the next after a fast fall, as boost of xsap.xboot and P1ET do at ss_cold. This is the ringing of the trapezoidal integration on a stiff node. With method=gear a scratch copy of the stress deck read 0.113 V at tt and 0.101 V at ss_cold for the stage without the loads, so the ringing is only part of the figure. The bench's method was left as it is.
+
+## Heavier loads on the boost logic slowed the switches
+
+The first loads tried for the overshoot moved the switches or the pump, and were taken out again (stress, tgate_ron and settle_fast on the schematic).
+
+- A stronger plain_n inverter (1 um and 2.4 um) held plain_n but pumped charge_gate_b harder, and XD1 and XD2 of XBP2 read 0.145 V over VDD at ss_hot. XPLINVN and XPLINVP keep their size and plain_n takes 18 fF instead.
+- 18 fF on p1b_inv and p2b_inv alone delayed the fall of P1BT and P2BT behind the enable lines, and XPULLP and XPULLN of the feedback bootstraps read 0.156 V over VDD at tt. 8 fF there with 18 fF on P1BT and P2BT keeps the order.
+- 18 fF on ground of goaz_boot let bottom go later at the start of the lift. In a run that also carried the pl_mid and bo_mid loads, ron_az read 200.1 ohm and ron_fb 247.3 ohm against 177.8 and 226.6 ohm without the ground load (ss_cold).
+- 8 fF on pl_mid and bo_mid of goaz_boost slowed the lift, and settle_fast read 56.1 ns against 54.3 ns without them (ss_cold).
+- On top of those, 50 fF in place of 18 fF on boost of goaz_boot raised ron_az further to 209.1 ohm and settle_fast_fine to 81.9 ns, above its 80 ns row (ss_cold).
