@@ -44,7 +44,7 @@ foreach fast 1 0
     alterparam vin=$level
 
     * CLOCKED RUN INTO P2
-    * The third sample stops at tick 15 and P2 stays closed for 0.4 us (0.6 us in slow mode).
+    * The third sample stops at tick 15 and P2 stays closed for 1 us (the same in slow mode).
     let index_now = 6 - $fast
     set hold_index = $&index_now
     reset

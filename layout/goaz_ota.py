@@ -86,7 +86,7 @@ DEVICES = {
 
     # NMOS CASCODE BIAS
     "MF": ("nfet", 7, 0.35, 1, ("VDD", "VCM", "TR", "VSS")),
-    "RD": ("res", 0.5, 54.6, 1, ("S2", "TR", "VSS")),
+    "RD": ("res", 0.37, 54.6, 1, ("S2", "TR", "VSS")),
     "MCR": ("nfet", 4, 0.5, 2, ("VBNC", "VBNC", "S2", "VSS")),
     "CBN": ("mim", 5, 5, 2, ("VBNC", "VSS")),
 

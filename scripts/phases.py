@@ -9,7 +9,7 @@ SIGNALS = ("p1", "p1e", "p2", "p1b", "p2b", "pr", "pre", "mode")
 SOURCE_OHMS = 100
 FAST, SLOW = 10e-9, 50e-9
 BRIEF = 50e-9  # reset at the start of a bench on a steady supply, whose operating point is already reset
-HOLD_FAST, HOLD_SLOW = 0.4e-6, 0.6e-6  # frozen phases rest this long before an AC run
+HOLD_FAST, HOLD_SLOW = 1e-6, 1e-6  # frozen phases rest this long before an AC run, so the boosters idle too
 
 # A schedule is a list of samples: (kind, tick, mode, extra).
 # Reset holds PRE and PR high with the other phases low for 20 ticks, brief for extra seconds. Long

@@ -115,11 +115,12 @@ XCAR4 GP2R X2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCAR5 GP2R X2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * NMOS CASCODE BIAS
-* The follower is one finger of the input pair at its finger current, so TR sits at the tail voltage.
-* The 4 uA fed into VBNC crosses XRD into TR, so the cascode replica's source sits 0.15 V above the
-* tail. TR sinks that current and the follower's.
+* The follower is one finger of the input pair at its finger current, so TR sits near the tail voltage.
+* The 4 uA fed into VBNC crosses XRD into TR, so the cascode replica's source sits 0.2 V above TR. TR
+* sinks that current and the follower's. At ss_cold the core inputs sit about 0.12 V above VCM in the
+* auto-zero phase and the tail rises with them, so the drop is sized for that corner.
 XMF VDD VCM TR VSS sky130_fd_pr__nfet_01v8 w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 5 uA fast, 1 uA slow
-XRD S2 TR VSS sky130_fd_pr__res_high_po w=0.5 l=54.6 $ 37.5 kohm, 4 uA gives VDSAT1 plus 50 mV and some
+XRD S2 TR VSS sky130_fd_pr__res_high_po w=0.37 l=54.6 $ 50 kohm
 XMCR VBNC VBNC S2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ 4 uA at the cascode density
 XCBN1 VBNC VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ holds VBNC against the cascode gate coupling
 XCBN2 VBNC VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
