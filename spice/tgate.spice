@@ -29,7 +29,6 @@ XPDN2 pull boost VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 XPDP1 pd_mid EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow rise, so the line falls after bottom
 XPDP2 pull boost pd_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCPULL pull VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 18 fF, so the fall of boost does not kick pull below ground
-XCPDMID pd_mid VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 8 fF, holds pd_mid near VDD while boost rises with XPDP1 off
 
 * GATE DOUBLER OF THE CHARGE DEVICE
 * charge_gate is pumped to 2 VDD for the plain interval only, so XCHARGE holds the capacitor at VDD
@@ -44,7 +43,7 @@ XSTART2 VDD VDD charge_gate_b VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=
 * BOOST CAPACITOR
 XCB top bottom sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 $ 0.36 V of lift on the P1 line at ss_cold
 XCHARGE VDD charge_gate top VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ refills the line charge within the plain tick
-XHOLD VDD VDD top VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeps top within a threshold of VDD through a long reset
+XHOLD top LINE VDD top sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ charges top to VDD through a long reset
 
 * LINE SWITCH
 XPASS LINE pass_gate top top sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ line from 0 to VDD in about 1 ns, slow enough for XCHARGE to hold top
@@ -98,7 +97,6 @@ XGNDN1 ground boost VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 XGNDN2 ground late VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XGNDP1 gnd_mid boost VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XGNDP2 ground late gnd_mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCGNDMID gnd_mid VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 8 fF, holds gnd_mid near VDD while late rises with XGNDP1 off
 
 * BOOST CAPACITOR
 XCB top bottom sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ k near 0.87 with one switch gate

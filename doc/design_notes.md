@@ -176,3 +176,9 @@ The first loads tried for the overshoot moved the switches or the pump, and were
 - 18 fF on ground of goaz_boot let bottom go later at the start of the lift. In a run that also carried the pl_mid and bo_mid loads, ron_az read 200.1 ohm and ron_fb 247.3 ohm against 177.8 and 226.6 ohm without the ground load (ss_cold).
 - 8 fF on pl_mid and bo_mid of goaz_boost slowed the lift, and settle_fast read 56.1 ns against 54.3 ns without them (ss_cold).
 - On top of those, 50 fF in place of 18 fF on boost of goaz_boot raised ron_az further to 209.1 ohm and settle_fast_fine to 81.9 ns, above its 80 ns row (ss_cold).
+
+## Idle booster nodes drifted in the held phases
+
+With the NMOS diode as XHOLD, the top plate of an idle booster sat a threshold below VDD and charged toward it by subthreshold current, about 1.2 mV in 100 ns at tt, and the 8 fF loads on pd_mid and gnd_mid left those nodes of off stacks to leak in the same way (up to 2.8 mV in 100 ns at ss_hot). Each is a held node, so the gain and loop benches refused most of their operating points on the drawn core (gain of goaz_ota, tt, ss_hot and ff_cold), although none of these nodes touches the signal path.
+
+- Fix: XHOLD is the PMOS of the first design again, gated by the line, so an idle top plate sits at VDD, and the two mid-node loads are gone, so pd_mid and gnd_mid hold no charge of their own. The idle top plate then stays at VDD within 0.1 mV over 1.4 us (a long P2 at tt on the schematic). The stress figure moves from 0.063 to 0.078 V at tt and stays at 0.076, 0.075 and 0.083 V at ss_cold, ss_hot and ff_cold (stress on the schematic), and the switch resistances at ss_cold stay within 1% (tgate_ron).
