@@ -176,6 +176,6 @@ XMP A ENB B VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.
 
 * WEAK TIE
 .subckt goaz_tg_tie A B EN ENB VDD VSS
-XMN A EN MID VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 to 10 kohm near 0.7 V over the corners
-XR MID B VSS sky130_fd_pr__res_high_po w=1 l=10.5 $ 4 kohm, so the tie varies less than the switch
+XMN A EN MID VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 to 5 kohm near 0.7 V over the corners
+XR MID B VSS sky130_fd_pr__res_high_po w=1 l=5.25 $ 2 kohm, so the tie varies less than the switch
 .ends goaz_tg_tie

@@ -182,3 +182,9 @@ The first loads tried for the overshoot moved the switches or the pump, and were
 With the NMOS diode as XHOLD, the top plate of an idle booster sat a threshold below VDD and charged toward it by subthreshold current, about 1.2 mV in 100 ns at tt, and the 8 fF loads on pd_mid and gnd_mid left those nodes of off stacks to leak in the same way (up to 2.8 mV in 100 ns at ss_hot). Each is a held node, so the gain and loop benches refused most of their operating points on the drawn core (gain of goaz_ota, tt, ss_hot and ff_cold), although none of these nodes touches the signal path.
 
 - Fix: XHOLD is the PMOS of the first design again, gated by the line, so an idle top plate sits at VDD, and the two mid-node loads are gone, so pd_mid and gnd_mid hold no charge of their own. The idle top plate then stays at VDD within 0.1 mV over 1.4 us (a long P2 at tt on the schematic). The stress figure moves from 0.063 to 0.078 V at tt and stays at 0.076, 0.075 and 0.083 V at ss_cold, ss_hot and ff_cold (stress on the schematic), and the switch resistances at ss_cold stay within 1% (tgate_ron).
+
+## The first-stage ties were too weak at the ss corners
+
+With the first-stage ties at 8 um and 4 kohm, the first-stage common-mode loop of the auto-zero state with PR closed read 30 to 34 dB with the sign of positive feedback at ss_cold and ss_hot on the drawn core (loop_fast, azc ct loop), and at ss_hot on the schematic too. At ss the tie's NMOS sees less than 0.9 V of overdrive at the first-stage outputs and reaches about 10 kohm, so the ties no longer outweigh the positive path through the auto-zero loop.
+
+- Fix: each tie is 16 um and 2 kohm. The ct loop of that state is negative again at ss_cold and ss_hot, with pm_cm_fast at 93.1 and 85.4 deg and pm_az_fast at 55.5 and 55.1 deg, and the gain reads 2.0013 to 2.0063 at ss_cold (loop_fast and function, schematic).
