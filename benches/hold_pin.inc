@@ -55,6 +55,14 @@ end
 set tran_plot = $curplot
 reset
 
+* The pins are 1 TH in the transient, where more would hold the time step down, and 1e15 H in the AC
+* runs, so that even a slow-mode first-stage output of some 100 Gohm is free above a few Hz.
+let i = 1
+while i <= $#pinned
+  alter lpin$&i 1e15
+  let i = i + 1
+end
+
 * OPERATING POINT AGAINST THE TRANSIENT
 op
 let watched_then = {$tran_plot}.watched_tran

@@ -4,8 +4,8 @@ goaz input-referred offset after auto-zero, fast mode
 .include fixture.inc
 .include phases/run_fast.inc
 .csparam t_end={t_end}
-.csparam t_read={t_p1_3+185n}
-.csparam t_read_prev={t_p1_2+185n}
+.csparam t_read={t_p1_5+185n}
+.csparam t_read_prev={t_p1_4+185n}
 
 * SUPPLY
 vvdd vdd_source 0 dc {vdd}

@@ -21,8 +21,8 @@ XCC VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF reservoir
 
 * SECOND-STAGE REPLICA VBX
 * The CMFB holds the first-stage outputs and the output sinks at this level.
-XMP3 VBX VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 6 uA
-XMN3 VBX VBX VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3 uA/um like the second stage
+XMP3 VBX VBP VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=0.5 nf=5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 30 uA, stiff against the presets and ties that pull VBX
+XMN3 VBX VBX VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=5 ad=1.45 as=1.45 pd=11.45 ps=11.45 $ 3 uA/um like the second stage
 XCX VBX VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF reservoir
 
 * NMOS CASCODE BIAS CURRENTS

@@ -13,8 +13,12 @@ XCSN2 CMO OUTN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCSN3 CMO OUTN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * OUTPUT LOOP REFRESH
-XCRP1 ROTP ROBP sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 1 unit, a third of the sense capacitor
+XCRP1 ROTP ROBP sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 3 units like the sense capacitor, so the loop converges within four samples
+XCRP2 ROTP ROBP sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCRP3 ROTP ROBP sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCRN1 ROTN ROBN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCRN2 ROTN ROBN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCRN3 ROTN ROBN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XSO1 ROTP VBX P2 P2B VDD VSS goaz_tg_sm
 XSO2 ROBP VCM P2 P2B VDD VSS goaz_tg_sm
 XSO3 ROTP CMO P1 P1B VDD VSS goaz_tg_sm
