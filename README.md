@@ -30,31 +30,40 @@ during slewing.
 
 | Cell | File | Contents |
 |---|---|---|
-| goaz_ota | spice/ota.spice, spice/nested.spice | telescopic first stage, inverter second stage, Miller capacitors with MODE-switched res_high_po nulling resistors, link capacitors, and goaz_nested |
+| goaz_ota | spice/ota.spice, spice/nested.spice | telescopic first stage, inverter second stage, Miller capacitors with MODE-switched res_high_po nulling resistors, link capacitors, and goaz_nested; drawn by layout/goaz_ota.py |
 | goaz_nested | spice/nested.spice | four class-AB branches with switched-capacitor level shifts, coupling capacitors and the PR restore switches |
-| goaz_cmfb | spice/cmfb.spice | switched-capacitor CMFB of the outputs (through the second-stage sinks) and of the first-stage outputs (through the tail) |
-| goaz_bias | spice/bias.spice | mirrors IREF into the replica levels VBN, VBP, VBPC and the current IBNC, x1 or x0.2 by MODE |
-| goaz_tg_in, _az, _cm, _fb, _sm | spice/tgate.spice | transmission gates, one subcircuit a size |
-| goaz_drv | spice/drv.spice | matched true and complement drives of the six phases |
+| goaz_cmfb | spice/cmfb.spice | switched-capacitor CMFB of the outputs (through the second-stage sinks) and of the first-stage outputs (through the tail), first-stage ties and presets |
+| goaz_bias | spice/bias.spice | mirrors IREF into the replica levels VBN, VBP, VBPC and VBX and the cascode bias, x1 or x0.2 by MODE |
+| goaz_boost, goaz_boot | spice/tgate.spice | a line booster for each of P1 and P2, and the bootstrap of the auto-zero and feedback gates |
+| goaz_tg_in, _az, _cm, _fb, _sm, _pre, _tie | spice/tgate.spice | transmission gates with boosted NMOS halves, one subcircuit a size |
+| goaz_drv | spice/drv.spice | matched true and complement drives of the phases and the boost phases |
 | goaz_stage | spice/stage.spice | capacitor network and switches around the leaf cells |
 
 Every circuit is hand-written SPICE on nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po. The PWL phase
-sources in benches/phases are typed out by scripts/phases.py (`make phases`).
+sources in benches/phases are typed out by scripts/phases.py, and the held-state pins of the loop and gain
+benches by scripts/holds.py (`make build` runs both). The op-amp core is drawn and extracted, and every
+bench of the stage simulates its extraction (doc/goaz_ota_layout.md).
 
 ## Ports of goaz_stage
 
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| INP, INN | input | differential input, plus or minus 0.5 V around VCM |
-| OUTP, OUTN | output | differential output, plus or minus 1 V, valid at the end of P2, 1 pF each |
+| INP, INN | input | differential input, plus or minus 0.5 V, common mode VCM within 0.1 V, source impedance up to 2 kohm |
+| OUTP, OUTN | output | differential output, plus or minus 1 V, valid 5 ns before P2 falls, 1 pF each |
 | AOP, AON | output | op-amp core outputs; the level above ties them to OUTP and OUTN, and the loop benches break the loop there |
+| CMTC, CMTG | output, input | first-stage CMFB control and tail gate; the level above ties them, and the loop benches break that loop there |
 | VCM | input | common-mode reference, 0.9 V |
 | IREF | input | 10 uA sunk into the stage |
-| P1, P1E, P2, PR, PRE, MODE | input | phases: P1 ticks 0 to 9, P1E 0 to 8, PR 0 to 6, P2 10 to 19; PRE and PR high in reset; MODE 1 is fast mode |
+| P1, P1E, P2, P1B, P2B, PR, PRE, MODE | input | phases: P1 ticks 0 to 9, P1E 0 to 8, P1B 1 to 9, PR 0 to 6, P2 10 to 19, P2B 11 to 19; PRE and PR high in reset; MODE 1 is fast mode |
 
 A tick is 10 ns in fast mode and 50 ns in slow mode. The phase generator that will make these phases from
 CLK, RST_N and SPEED is not built yet, so every bench clocks goaz_stage directly.
+
+The input common-mode range and the source impedance above were tried with the function deck at tt on
+the schematic, outside CI: the gain stays within 1.99 to 2.01 for an input common mode of 0.8 to 1.0 V
+(1.9862 to 2.0114 at 0.7 V, 1.8771 to 1.9731 at 1.1 V) and for 2 kohm in each input (2.0038 to 2.0113 at
+5 kohm). A common mode 0.3 V off VCM no longer latches the stage (0.6 V reads 1.9488 to 2.0795).
 
 ## Results
 
@@ -91,15 +100,18 @@ there, so the loop bench refused to measure. signoff/pending gives the reason fo
 ## Commands
 
 ```
-make sim     # whole stage at tt, fast mode: function and settling figures, and build/sim/settle_fast_tt.png
-make test    # pytest on the measurement code, then signoff run on each configuration in signoff/
-make layout  # build/gds/goaz_ota.gds from layout/goaz_ota.py (doc/goaz_ota_layout.md)
+make sim        # whole stage at tt, fast mode: function and settling figures, and build/sim/settle_fast_tt.png
+make test       # pytest on the measurement code, then signoff run on each configuration in signoff/
+make layout     # build/gds/goaz_ota.gds from layout/goaz_ota.py (doc/goaz_ota_layout.md)
+make crossings  # the shortest benches at the crossings of the ranges, outside CI (doc/crossings.md)
 ```
 
-`.ci/run` installs the Python packages into a virtual environment and calls `make test`. The project
-imports numpy, scipy, matplotlib and pytest, all served by PyPI.
+Each target builds the virtual environment that it needs under build/venv from requirements.txt, so
+`make sim` runs on a fresh clone. `.ci/run` checks the tools, calls `make test` and prints its wall time.
+The project imports numpy, scipy, matplotlib, pytest and klayout, all served by PyPI. The layout script
+runs on $PYTHON_EXE when it is set, else on the environment's klayout.
 
 The project needs the command `signoff`, the machine's sign-off tool, which runs the benches at every
-corner and mismatch sample and judges each figure against the locked limits in
-signoff/goaz.limits.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failure stands in signoff/pending, which lists what is missed or not built yet.
+corner and mismatch sample and judges each figure against the locked limits in signoff/goaz.limits.toml
+and signoff/goaz_ota.limits.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+every failure stands in signoff/pending, which lists what is missed or not built yet.
