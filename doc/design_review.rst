@@ -3,11 +3,12 @@ Design review
 
 The architecture of goaz was reviewed before design work by reviewers who had no part in it, working concrete
 cases by hand. A second review of the architecture and the specification followed (R2 rows). Findings made
-while building the first cut, which change the architecture, are rows N1 to N3. A reviewer with no part in
-the design then worked cases by hand through the changed architecture and the benches as built (M rows). Each row gives the
+while building, which change the design, are rows N1 to N5. A reviewer with no part in
+the design then worked cases by hand through the changed architecture and the benches as built (M rows),
+and the repairs of the first cut and the review of the revised architecture are the RV and AR rows. Each row gives the
 failing case, its severity, the fix or the reason for none, the run that covers it and the result so far.
 Results name their run. "tt" results come from ``signoff sim`` of the schematic at the typical corner,
-"CI" results from ``signoff run signoff/goaz.toml``. Where the covering part is not built the result is
+"CI" results from ``signoff run signoff/goaz.toml``, on the commit named. Where the covering part is not built the result is
 "pending", and the item stands in ``signoff/pending``.
 
 .. list-table::
@@ -46,14 +47,14 @@ Results name their run. "tt" results come from ``signoff sim`` of the schematic 
      - gain, loop_fast and loop_slow print op_gap_mv (unpinned nodes against the transient) and pin_na
      - CI: under 0.004 mV and 1.6 nA in every state, except the amplification state at ff_cold (fast,
        154 mV) and the auto-zero state at ss_cold (slow, 142 mV), where the bench refuses the figures;
-       open
+       closed, see RV-10
    * - DR-4
      - A transmission gate at 0.9 V with 1.62 V of drive at ss_cold has both halves near or below
        threshold, which puts a pole beside the auto-zero crossover.
      - serious
      - Worse than the review found (N3): the sized gates read 22 to 626 kohm at ss_cold. Not fixed.
      - pm_az rows, function and offset at ss_cold; tgate_ron at ss_cold
-     - open, pending
+     - closed, see RV-4
    * - DR-5
      - A start-up wait with auto-zero only leaves the CMFB capacitors at their power-up charge.
      - serious
@@ -171,7 +172,7 @@ Results name their run. "tt" results come from ``signoff sim`` of the schematic 
      - serious
      - Constant-VGS (bootstrapped) drive for the mid-rail switches. Not built.
      - tgate_ron at ss_cold; rows at ss_cold
-     - open, pending
+     - closed, see RV-4
    * - M1
      - The gain deck read its AC point at 10 Hz with 1 GH pins, which act like -253 fF there and resonate
        with the coupled gates, so the nested path was scaled about -30 and the gain read 106 dB against
@@ -194,7 +195,7 @@ Results name their run. "tt" results come from ``signoff sim`` of the schematic 
      - Not fixed. Suggested: keep the devices that set X at fast-mode density in slow mode, and bias NB from
        a replica that tracks X minus the tail.
      - settle_slow and gain at ss_hot with the cascode VDS - VDSAT printed
-     - open, pending
+     - closed, see RV-5
    * - M4
      - With the nested path live the core amplifies the top-plate common mode, so the output common mode
        follows the input common mode at about 1.5 times (CM loop gain 38.6 dB live against 19.0 dB clamped,
@@ -204,21 +205,21 @@ Results name their run. "tt" results come from ``signoff sim`` of the schematic 
      - Not fixed. Suggested: a detector that asserts PRE for a sample when X ends a P2 near VDD, a stated
        input common-mode range, and a nested path without common-mode gain.
      - function with the input common mode moved; startup with inputs ramped after PRE
-     - open, pending
+     - function with the input common mode at 0.6 to 1.2 V (README): no latch, range VCM plus or minus 0.1 V stated
    * - M5
      - The fast-mode input pair holds about 99 mV of VDS at tt (settle_fast operating point), near the edge
        of saturation, and no bench prints it.
      - minor
      - Not fixed. Raise NB in fast mode and print VDS - VDSAT of the pair and the cascode.
      - gain at ff_cold
-     - open, pending
+     - closed, see RV-5
    * - M6
      - The feedback factor in P2 is 0.356, not 0.45, because each core input also carries two level-shift
        capacitors.
      - minor
      - Not fixed. Carry 0.36 in the settling budget or resize the level shifts.
      - loop_fast at ss_hot
-     - open, pending
+     - closed, see RV-11
    * - M7
      - The operating-point check watches AOP and AON, which equal the pinned outputs, judges no pin current,
        and does not tell a held state that oscillates from a slow one.
@@ -226,4 +227,138 @@ Results name their run. "tt" results come from ``signoff sim`` of the schematic 
      - Not fixed. Print the peak-to-peak of every watched node over the end of each hold and judge the pin
        current.
      - loop_fast at ff_cold
-     - open, pending
+     - closed, see RV-10
+   * - RV-1
+     - The start-up row could not fail: samples were judged against the last one before the mode change.
+     - serious
+     - Fixed: each sample is judged against twice its input, within the function row's band, and no sample
+       in that band prints no figure. The mode change comes after 5 us. pytest has a constant and a slowly
+       ramping output, both of which fail.
+     - startup at every corner; tests/test_samples.py
+     - CI (9dc7993): 1.14 to 1.90 us, 1.04 to 1.44 us after a 100 ns reset
+   * - RV-2
+     - The first-stage common-mode loop was never measured and was positive in the auto-zero state.
+     - serious
+     - Fixed: its control comes out as CMTC and CMTG, the loop benches break it there, and pm_cm holds both
+       common-mode loops in every held state. First-stage ties during PR (16 um, 2 kohm) keep it negative.
+     - loop_fast and loop_slow, ct loops
+     - CI (9dc7993): negative in the auto-zero states at every corner; the amplification-phase ct loop at
+       ss_hot reads -61.9 deg where its gain peaks and is refused, pending
+   * - RV-3
+     - The loop measurement accepted a loop of the wrong sign and judged the first crossing only.
+     - serious
+     - Fixed: the phase where the gain peaks must lie within 60 deg of 0, and the smallest margin over every
+       crossing is taken, both tested on known transfer functions.
+     - tests/test_loop.py
+     - met; the rule also refuses the slow-mode loops at +1 V of output at ss_cold and ss_hot, whose
+       low-frequency doublet puts their peak past 90 deg, pending
+   * - RV-4
+     - Mid-rail gates read 22 to 626 kohm at ss_cold.
+     - serious
+     - Fixed: boosted NMOS halves from two line boosters and two bootstraps, lifted a tick after closing.
+     - tgate_ron rows of signoff/goaz.toml
+     - CI (9dc7993): at most 901 ohm (input gates, ss_cold), 7.0 kohm for the small CMFB gates
+   * - RV-5
+     - The first-stage headroom window was 0.38 and 0.23 V at ss_hot.
+     - serious
+     - Fixed: second-stage NMOS at 3 uA/um, tail-tracking cascode bias with a 50 kohm drop, densities kept
+       in slow mode, and the headroom bench.
+     - headroom row, both modes, every corner
+     - CI (9dc7993): at least 63.3 mV (ss_hot)
+   * - RV-6
+     - Slow mode lost gain and margin at ss_hot and ss_cold.
+     - serious
+     - Fixed: MODE switches device widths, and the nulling resistor's slow-mode part is shorted by a 40 um
+       switch in fast mode.
+     - gain, loop_slow, settle_slow
+     - CI (9dc7993): slow-mode gain above 100 dB, settle_slow at most 307 ns (ss_hot)
+   * - RV-7
+     - The CMFB referenced the first stage to the tail's own gate and gave the output loop too little range.
+     - serious
+     - Fixed: the first stage is referred to the replica VBX of the second-stage NMOS, and the output loop has
+       40% of the sinks.
+     - loop benches, function at every corner
+     - CI (9dc7993): pm_cm 89.0 to 96.3 deg where measured
+   * - RV-8
+     - A stage could stay dead without a documented reset.
+     - serious
+     - Fixed: rescue devices from the pair's drains to the tail, and a recovery bench with plus and minus 1 V
+       samples and no reset. A 100 ns reset is run too.
+     - recovery and startup_short rows
+     - CI (9dc7993): 1 sample to valid at every corner, 1.04 to 1.44 us after the short reset
+   * - RV-9
+     - Phase margin was read at one output level.
+     - minor
+     - Fixed: the amplification phase is held at 0 and plus and minus 1 V of output, and the worst is printed.
+     - loop_fast and loop_slow
+     - met in fast mode; slow mode at plus 1 V at ss_cold and ss_hot refused, pending
+   * - RV-10
+     - The held-state check missed a moving state and a refused point gave no figure.
+     - serious
+     - Fixed: every pinned node must move less than 1 mV in the last 100 ns, every watched node return
+       within 1 mV and every pin carry less than 100 nA, and a refused point prints nan.
+     - gain, loop_fast, loop_slow
+     - CI (9dc7993): accepted at every corner and level once idle booster nodes were held (design notes)
+   * - RV-11
+     - The feedback factor was 0.356.
+     - minor
+     - Fixed: smaller boosted gates; the budget is in doc/feedback_factor.md.
+     - loop_fast prints feedback_factor_amp
+     - CI (9dc7993): 0.408 (ff_cold) to 0.425 (ss_hot) on the drawn core
+   * - RV-12
+     - The amplification phase was overcompensated.
+     - minor
+     - Cc of 15 units and a 2 kohm nulling resistor for about 60 MHz.
+     - settle_fast, loop_fast
+     - CI (9dc7993): settle_fast 23.5 to 50.0 ns (30 ns of margin at ss_cold), pm_amp_fast 81.1 deg or more
+       where measured
+   * - AR-1
+     - Start-up with reset held from 0 V through the ramp.
+     - serious
+     - The start-up deck ramps the supply with PRE high, and once with PRE for 100 ns only.
+     - startup
+     - see RV-1
+   * - AR-2
+     - Oxide stress of the boosted devices.
+     - serious
+     - The stress bench probes every booster and bootstrap device under full scale, alternation and an
+       over-range sample.
+     - stress row
+     - CI (9dc7993): 0.073 to 0.082 V over VDD, pending
+   * - AR-3
+     - Boosted gates left to the solver in a held AC run.
+     - serious
+     - scripts/holds.py pins every boosted gate and bootstrap node in every held state.
+     - gain and loop benches
+     - met (benches/hold_nodes.inc)
+   * - AR-4
+     - Headroom at ff, 85 C, 1.62 V.
+     - serious
+     - Among the crossings.
+     - make crossings
+     - doc/crossings.md
+   * - AR-5
+     - CI time.
+     - minor
+     - Shorter schedules and a 0.5 ns step; every bench's time is in doc/bench_times.md.
+     - .ci/run prints its wall time
+     - 13385 s of runs, 27.9 minutes on 8 cores (9dc7993)
+   * - AR-6
+     - The capture instant.
+     - minor
+     - Every bench that reads a sample reads it 5 ns before P2 falls.
+     - function, offset, settle and recovery measurements
+     - met
+   * - N4
+     - Coupling from OUTP and OUTN onto the floating first-stage source gates capped the drawn core's gain
+       at 46.5 dB.
+     - serious
+     - Fixed in layout/goaz_ota.py (design notes).
+     - gain of goaz_ota, function
+     - CI (9dc7993): 89.0 dB or more, gain 2.0002 to 2.0079
+   * - N5
+     - Mismatch samples took microseconds to converge after reset (VBX and the output CMFB).
+     - serious
+     - Fixed: a 30 uA VBX replica and an output-loop refresh equal to its sense capacitor (design notes).
+     - offset, psrr
+     - CI (9dc7993): offset at most 1.095 mV (3 of 80 over 1 mV, pending), PSRR at least 46.9 dB

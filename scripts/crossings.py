@@ -23,7 +23,7 @@ CORNERS = {
 
 def run(corner, bench, out):
     folder = out / f"{corner}.{bench}"
-    log = folder.with_suffix(".log")
+    log = folder.parent / f"{folder.name}.log"
     with open(log, "w") as handle:
         result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder)],
                                 cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)

@@ -67,35 +67,45 @@ the schematic, outside CI: the gain stays within 1.99 to 2.01 for an input commo
 
 ## Results
 
-All figures below come from `signoff run signoff/goaz.toml` in the CI run (`.ci/run` on a clean clone
-of commit e446b20, 2026-12-25), on the schematic of every block (no layout is drawn yet), at the corners
-tt, ss_cold, ss_hot and ff_cold, with 20 fixed-seed mismatch samples for offset and PSRR. The phase generator is not built, so the benches clock goaz_stage from the bench and the
-power rows leave out the logic.
+The figures below come from `signoff run signoff/goaz.toml` and `signoff run signoff/goaz_ota.toml` on
+commit 9dc7993 (2026-12-25), the commands that CI runs, with the op-amp core extracted from its layout and
+every other block from its schematic, at tt, ss_cold, ss_hot and ff_cold, and with 20 fixed-seed mismatch
+samples at each corner for offset and PSRR. The phase generator is not built, so the benches clock
+goaz_stage from the bench and the power rows leave out the logic. The worst figure is over every corner,
+level and sample.
 
-| Row | Limit | tt | Worst corner | Status |
+| Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
-| Closed-loop gain, tt | 1.99 to 2.01 | 1.9999 to 2.0011 | | met |
-| Closed-loop gain | 1.99 to 2.01 | | 1.403 to 3.792 (ss_cold) | missed at ss_cold |
-| Start-up to valid samples | at most 5 us | 3.90 us | 4.90 us (ss_hot) | met |
-| Settling to 0.1%, fast mode | at most 80 ns | 52.1 ns | not settled (ss_cold) | missed at ss_cold |
-| Settling to 0.1%, slow mode | at most 400 ns | 262 ns | not settled (ss_cold, ss_hot) | missed |
-| Op-amp DC gain, 1 V output range | at least 72 dB | 98.0 dB fast, 86.8 dB slow | 28.6 dB (ss_cold, slow) | missed in slow mode at ss_cold and ss_hot |
-| Phase margin, amplification, fast | at least 55 deg | 88.3 deg | no figure (ff_cold) | open |
-| Phase margin, auto-zero, fast | at least 45 deg | 57.7 deg | 32.0 deg (ss_cold) | missed at ss_cold |
-| Phase margin, common mode, fast | at least 45 deg | 60.0 deg | no figure (ff_cold) | open |
-| Phase margin, amplification, slow | at least 55 deg | 88.0 deg | no figure (ss_cold) | open |
-| Phase margin, auto-zero, slow | at least 45 deg | 51.5 deg | 44.3 deg (ff_cold) | missed |
-| Phase margin, common mode, slow | at least 45 deg | 63.8 deg | no figure (ss_cold) | open |
-| Offset after auto-zero, 20 samples | at most 1 mV | 0.237 mV | 6.24 mV (ss_cold) | missed at ss_cold |
-| PSRR at 1 MHz, hold, 20 samples | at least 40 dB | 51.4 dB | 14.9 dB (ss_cold) | missed at ss_cold |
-| Power, fast mode, tt | at most 1.2 mW | 0.703 mW | | met |
-| Power, slow mode, tt | at most 0.3 mW | 0.164 mW | | met |
-| Settling to 0.01%, fast (stretch) | at most 80 ns | 70.3 ns | not settled (ss_cold, ss_hot) | missed |
-| Slew boost ratio (stretch) | at least 3 | 2.14 | 1.24 (ss_cold) | missed |
+| Closed-loop gain | 1.99 to 2.01 | 2.0004 to 2.0051 | 2.0079 (ff_cold), least 2.0002 | met |
+| Start-up to valid samples | at most 5 us | 1.14 us fast, 1.90 us slow | 1.90 us (ss_hot) | met |
+| Settling to 0.1%, fast mode | at most 80 ns | 31.6 ns | 50.0 ns (ss_cold) | met |
+| Settling to 0.1%, slow mode | at most 400 ns | 122 ns | 307 ns (ss_hot) | met |
+| Op-amp DC gain, 1 V output range, both modes | at least 72 dB | 89.1 dB | 89.0 dB (ff_cold) | met |
+| Op-amp DC gain, drawn core alone (goaz_ota.toml) | at least 72 dB | 89.1 dB | 89.0 dB (ff_cold) | met, SIGNOFF PASS |
+| Phase margin, amplification, fast | at least 55 deg | 82.6 deg | 81.1 deg (ff_cold) | no figure at ss_hot |
+| Phase margin, auto-zero, fast | at least 45 deg | 48.9 deg | 46.2 deg (ff_cold) | no figure at ss_hot |
+| Phase margin, common mode, fast | at least 45 deg | 95.1 deg | 95.1 deg (tt) | no figure at ss_hot |
+| Phase margin, amplification, slow | at least 55 deg | 91.4 deg | 89.9 deg (ff_cold) | no figure at ss_cold, ss_hot |
+| Phase margin, auto-zero, slow | at least 45 deg | 58.9 deg | 56.6 deg (ff_cold) | no figure at ss_cold, ss_hot |
+| Phase margin, common mode, slow | at least 45 deg | 89.0 deg | 89.0 deg (tt) | no figure at ss_cold, ss_hot |
+| Offset after auto-zero, 20 samples a corner | at most 1 mV | | 1.095 mV (ss_cold) | missed in 3 of 80 samples |
+| PSRR at 1 MHz, hold, 20 samples a corner | at least 40 dB | | 46.9 dB (ff_cold) | met |
+| Power, fast mode, tt | at most 1.2 mW | 0.881 mW | | met |
+| Power, slow mode, tt | at most 0.3 mW | 0.254 mW | | met |
+| Settling to 0.01%, fast (stretch) | at most 80 ns | 52.9 ns | 64.5 ns (ss_hot) | met |
+| Slew boost ratio (stretch) | at least 3 | 3.92 | 3.24 (ss_cold) | met |
+| Recovery after a plus or minus 1 V sample (project) | at most 2 samples | 1 | 1 | met |
+| Start-up after a 100 ns reset (project) | at most 5 us | 1.04 us | 1.44 us (ss_cold) | met |
+| First-stage headroom, both modes (project) | at least 50 mV | 85.5 mV | 63.3 mV (ss_hot) | met |
+| Oxide stress of boosted devices over VDD (project) | at most 0 V | 0.078 V | 0.082 V (ff_cold) | missed |
+| Switch resistance, signal gates (project) | at most 2 kohm | 166 to 256 ohm | 901 ohm (input, ss_cold) | met |
+| Switch resistance, small CMFB gates (project) | at most 20 kohm | 1.28 kohm | 7.04 kohm (ss_cold) | met |
 | Model, logic and flow rows | | | | not built |
 
-"No figure" means that the held-phase AC operating point came back more than 100 mV from the transient
-there, so the loop bench refused to measure. signoff/pending gives the reason for every open row.
+"No figure" means that the loop measurement refused a loop whose phase where its gain peaks lies more
+than 60 deg from that of negative feedback (signoff/pending gives the loop and its reading). The drawn core
+is clean in Magic and KLayout DRC, matches its schematic in netgen LVS and takes 6735.3 um2. Each bench's
+run time is in doc/bench_times.md, and the crossings of the ranges beyond CI are in doc/crossings.md.
 
 ## Commands
 
