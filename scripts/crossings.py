@@ -2,7 +2,6 @@
 """Runs the shortest benches at the crossings of the specification's ranges and writes doc/crossings.md."""
 
 import argparse
-import csv
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -30,49 +29,44 @@ def run(corner, bench, out):
     return corner, bench, folder, log, result.returncode
 
 
-def rows_of(folder):
-    """Rows of the run's values.csv, or none where the run gave no table."""
-    table = folder / "spec" / "values.csv"
-    if not table.exists():
-        return []
-    with open(table) as handle:
-        return list(csv.DictReader(handle))
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "crossings")
     parser.add_argument("--doc", type=Path, default=ROOT / "doc" / "crossings.md")
     parser.add_argument("--run-name", required=True, help="names the run in the document")
+    parser.add_argument("--collect", action="store_true", help="only read the run folders of an earlier run")
     args = parser.parse_args()
     args.out.mkdir(parents=True, exist_ok=True)
 
     jobs = [(corner, bench) for corner in CORNERS for bench in BENCHES]
-    with ThreadPoolExecutor(args.jobs) as pool:
-        results = list(pool.map(lambda job: run(*job, args.out), jobs))
+    if args.collect:
+        results = [(corner, bench, args.out / f"{corner}.{bench}", args.out / f"{corner}.{bench}.log", 0)
+                   for corner, bench in jobs]
+    else:
+        with ThreadPoolExecutor(args.jobs) as pool:
+            results = list(pool.map(lambda job: run(*job, args.out), jobs))
 
     # TABLE
+    # Each run's table.md gives every row of its bench with its limit, worst figure and status.
     lines = []
     failed = 0
     for corner, bench, folder, log, code in results:
         table = folder / "spec" / "table.md"
-        # values.csv and table.md list the same rows in the same order.
-        statuses = []
+        rows = []
         if table.exists():
             for line in table.read_text().splitlines()[2:]:
                 cells = [cell.strip() for cell in line.strip("|").split("|")]
                 if len(cells) == 8:
-                    statuses.append((cells[1], cells[7]))
-        values = rows_of(folder)
-        if not values or len(values) != len(statuses):
+                    rows.append(cells)
+        if not rows:
             lines.append(f"| {CORNERS[corner]} | {bench} | no figure | | run failed, see {log.name} |")
             failed += 1
             continue
-        for row, (limit, status) in zip(values, statuses):
-            missed = "missed" in status or "not measured" in status
+        for about, limit, worst, unit, _, _, _, status in rows:
+            missed = "met" not in status or "missed" in status
             failed += missed
-            lines.append(f"| {CORNERS[corner]} | {row['row']} | {row['value']} {row['unit']} | {limit} | {status} |")
+            lines.append(f"| {CORNERS[corner]} | {about} | {worst} {unit} | {limit} | {status} |")
 
     header = [
         "# Crossings",
