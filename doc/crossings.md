@@ -1,7 +1,7 @@
 # Crossings
 
 The shortest benches of the stage run at the crossings of the specification's supply, temperature and
-process ranges that the CI corners leave out. Each figure comes from `make crossings` (make crossings on commit be97d94, 2026-12-25, run at low priority beside a CI run, so that most loop and gain runs reached signoff's 30-minute time-out and read not measured), on the netlist that its status names.
+process ranges that the CI corners leave out. Each figure comes from `make crossings` (make crossings on commit 64d91ef, 2026-12-25, run alone), on the netlist that its status names.
 
 | Crossing | Row | Figure | Limit | Status |
 |---|---|---|---|---|
@@ -19,10 +19,10 @@ process ranges that the CI corners leave out. Each figure comes from `make cross
 | ss, 1.98 V, -40 C, res and cap high | Fast-mode settling to 0.1%, 1 V differential output step, extracted core | 39.376 ns | at most 80 | met on the schematic |
 | ss, 1.98 V, -40 C, res and cap high | Fast-mode settling to 0.01% | 50.65 ns | at most 80 | met on the schematic (stretch) |
 | ss, 1.98 V, -40 C, res and cap high | Slow-mode settling to 0.1%, 1 V differential output step, extracted core | 178.69 ns | at most 400 | met on the schematic |
-| ss, 1.98 V, -40 C, res and cap high | Op-amp open-loop DC gain over a 1 V differential output range |  dB | at least 72 | not measured |
-| ss, 1.98 V, -40 C, res and cap high | Phase margin, amplification phase, fast mode |  deg | at least 55 | not measured |
-| ss, 1.98 V, -40 C, res and cap high | Phase margin, auto-zero phase, fast mode |  deg | at least 45 | not measured |
-| ss, 1.98 V, -40 C, res and cap high | Phase margin of the common-mode loop, fast mode |  deg | at least 45 | not measured |
+| ss, 1.98 V, -40 C, res and cap high | Op-amp open-loop DC gain over a 1 V differential output range | 92.331 dB | at least 72 | met on the schematic |
+| ss, 1.98 V, -40 C, res and cap high | Phase margin, amplification phase, fast mode | 88.197 deg | at least 55 | met on the schematic |
+| ss, 1.98 V, -40 C, res and cap high | Phase margin, auto-zero phase, fast mode | 53.098 deg | at least 45 | met on the schematic |
+| ss, 1.98 V, -40 C, res and cap high | Phase margin of the common-mode loop, fast mode | 96.076 deg | at least 45 | met on the schematic |
 | ss, 1.98 V, -40 C, res and cap high | Phase margin, amplification phase, slow mode |  deg | at least 55 | not measured |
 | ss, 1.98 V, -40 C, res and cap high | Phase margin, auto-zero phase, slow mode |  deg | at least 45 | not measured |
 | ss, 1.98 V, -40 C, res and cap high | Phase margin of the common-mode loop, slow mode |  deg | at least 45 | not measured |
