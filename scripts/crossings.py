@@ -24,9 +24,9 @@ def run(corner, bench, out):
     folder = out / f"{corner}.{bench}"
     log = folder.parent / f"{folder.name}.log"
     with open(log, "w") as handle:
-        result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder)],
-                                cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
-    return corner, bench, folder, log, result.returncode
+        subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder)],
+                       cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
+    return corner, bench, folder, log
 
 
 def main():
@@ -41,7 +41,7 @@ def main():
 
     jobs = [(corner, bench) for corner in CORNERS for bench in BENCHES]
     if args.collect:
-        results = [(corner, bench, args.out / f"{corner}.{bench}", args.out / f"{corner}.{bench}.log", 0)
+        results = [(corner, bench, args.out / f"{corner}.{bench}", args.out / f"{corner}.{bench}.log")
                    for corner, bench in jobs]
     else:
         with ThreadPoolExecutor(args.jobs) as pool:
@@ -51,7 +51,7 @@ def main():
     # Each run's table.md gives every row of its bench with its limit, worst figure and status.
     lines = []
     failed = 0
-    for corner, bench, folder, log, code in results:
+    for corner, bench, folder, log in results:
         table = folder / "spec" / "table.md"
         rows = []
         if table.exists():

@@ -122,7 +122,7 @@ def write(name, schedule, folder):
         lines.append(f"v{signal} {signal}_source 0 dc {{dc_{signal}}} {pwl(points, low)}")
         lines.append(f"r{signal} {signal}_source {signal} {SOURCE_OHMS}")
     if name in INPUTS:
-        starts = [time for time, update in changes if update.get("p1") == 1]
+        starts = p1_starts(changes)
         points = []
         for k, value in enumerate(INPUTS[name]):
             # The input moves in the middle of the previous P2, far from any sampling edge.
@@ -143,10 +143,13 @@ def write(name, schedule, folder):
     (folder / f"{name}.inc").write_text("\n".join(lines) + "\n")
 
 
+def p1_starts(changes):
+    return [time for time, update in changes if update.get("p1") == 1]
+
+
 def starts_line(changes, key=""):
     """t_p1_N, the rising edge of P1 in sample N counted from 1."""
-    starts = [time for time, update in changes if update.get("p1") == 1]
-    return ".param " + " ".join(f"t_p1{key}_{k + 1}={time:.10g}" for k, time in enumerate(starts))
+    return ".param " + " ".join(f"t_p1{key}_{k + 1}={time:.10g}" for k, time in enumerate(p1_starts(changes)))
 
 
 def write_multi(name, schedules, folder):
