@@ -1,6 +1,5 @@
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # PYTHON
 # Every target that runs Python uses a virtual environment of its own, built on first use, and puts it
@@ -54,13 +53,20 @@ test: build pytest signoff
 pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
+# The drawn core's configuration runs on two cores beside the stage's, whose runs take the rest, so
+# that the two together fit the CI time. Its output follows the stage's.
 signoff:
-	@for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		$(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
-	done
-	@echo "== open items (signoff/pending)"
-	@cat signoff/pending
+	@mkdir -p build/logs
+	@status=0; \
+	$(SIGNOFF) run signoff/goaz_ota.toml -j 2 > build/logs/goaz_ota.log 2>&1 & core=$$!; \
+	echo "== signoff run signoff/goaz.toml"; \
+	$(SIGNOFF) run signoff/goaz.toml -j $(JOBS) || status=1; \
+	wait $$core || status=1; \
+	echo "== signoff run signoff/goaz_ota.toml"; \
+	cat build/logs/goaz_ota.log; \
+	echo "== open items (signoff/pending)"; \
+	cat signoff/pending; \
+	exit $$status
 
 # CROSSINGS BEYOND CI
 # Outside CI. Writes doc/crossings.md, failures included, and exits non-zero on any miss.

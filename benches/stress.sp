@@ -153,6 +153,10 @@ xox_xsan_xboot_xprot vdd xdut.gazn xdut.xsan.xboot.pull_mid ox_xsan_xboot_xprot 
 xox_xsan_xboot_xpull xdut.xsan.xboot.pull xdut.xsan.xboot.pull_mid 0 ox_xsan_xboot_xpull oxide
 xox_xsan_xboot_xground xdut.xsan.xboot.ground xdut.xsan.xboot.bottom xdut.xsan.xboot.pull_mid ox_xsan_xboot_xground oxide
 xox_xsan_xboot_xtrack xdut.gazn xdut.tn xdut.xsan.xboot.bottom ox_xsan_xboot_xtrack oxide
+xox_xsap_xprote vdd xdut.gazp xdut.xsap.pe_mid ox_xsap_xprote oxide
+xox_xsap_xpulle xdut.p1ec xdut.xsap.pe_mid 0 ox_xsap_xpulle oxide
+xox_xsan_xprote vdd xdut.gazn xdut.xsan.pe_mid ox_xsan_xprote oxide
+xox_xsan_xpulle xdut.p1ec xdut.xsan.pe_mid 0 ox_xsan_xpulle oxide
 xox_xsfp_xboot_xnandn1 xdut.p2t xdut.xsfp.xboot.boost_n xdut.xsfp.xboot.nand_mid ox_xsfp_xboot_xnandn1 oxide
 xox_xsfp_xboot_xnandn2 xdut.p2bt xdut.xsfp.xboot.nand_mid 0 ox_xsfp_xboot_xnandn2 oxide
 xox_xsfp_xboot_xnandp1 xdut.p2t xdut.xsfp.xboot.boost_n vdd ox_xsfp_xboot_xnandp1 oxide
@@ -259,7 +263,8 @@ save vdd_source ox_xbp1_xbstn ox_xbp1_xbstp ox_xbp1_xpln1 ox_xbp1_xpln2 ox_xbp1_
 + ox_xsan_xboot_xgndp1 ox_xsan_xboot_xgndp2 ox_xsan_xboot_xcharge ox_xsan_xboot_xprecharge
 + ox_xsan_xboot_xpreprot ox_xsan_xboot_xkickn ox_xsan_xboot_xkickp ox_xsan_xboot_xpass
 + ox_xsan_xboot_xpassoff ox_xsan_xboot_xpasshold ox_xsan_xboot_xprot ox_xsan_xboot_xpull
-+ ox_xsan_xboot_xground ox_xsan_xboot_xtrack ox_xsfp_xboot_xnandn1 ox_xsfp_xboot_xnandn2
++ ox_xsan_xboot_xground ox_xsan_xboot_xtrack ox_xsap_xprote ox_xsap_xpulle ox_xsan_xprote
++ ox_xsan_xpulle ox_xsfp_xboot_xnandn1 ox_xsfp_xboot_xnandn2
 + ox_xsfp_xboot_xnandp1 ox_xsfp_xboot_xnandp2 ox_xsfp_xboot_xinvn ox_xsfp_xboot_xinvp
 + ox_xsfp_xboot_xpulln ox_xsfp_xboot_xpullp ox_xsfp_xboot_xlaten1 ox_xsfp_xboot_xlatep1
 + ox_xsfp_xboot_xlaten2 ox_xsfp_xboot_xlatep2 ox_xsfp_xboot_xgndn1 ox_xsfp_xboot_xgndn2
@@ -308,7 +313,8 @@ foreach probe ox_xbp1_xbstn ox_xbp1_xbstp ox_xbp1_xpln1 ox_xbp1_xpln2 ox_xbp1_xp
 + ox_xsan_xboot_xgndp1 ox_xsan_xboot_xgndp2 ox_xsan_xboot_xcharge ox_xsan_xboot_xprecharge
 + ox_xsan_xboot_xpreprot ox_xsan_xboot_xkickn ox_xsan_xboot_xkickp ox_xsan_xboot_xpass
 + ox_xsan_xboot_xpassoff ox_xsan_xboot_xpasshold ox_xsan_xboot_xprot ox_xsan_xboot_xpull
-+ ox_xsan_xboot_xground ox_xsan_xboot_xtrack ox_xsfp_xboot_xnandn1 ox_xsfp_xboot_xnandn2
++ ox_xsan_xboot_xground ox_xsan_xboot_xtrack ox_xsap_xprote ox_xsap_xpulle ox_xsan_xprote
++ ox_xsan_xpulle ox_xsfp_xboot_xnandn1 ox_xsfp_xboot_xnandn2
 + ox_xsfp_xboot_xnandp1 ox_xsfp_xboot_xnandp2 ox_xsfp_xboot_xinvn ox_xsfp_xboot_xinvp
 + ox_xsfp_xboot_xpulln ox_xsfp_xboot_xpullp ox_xsfp_xboot_xlaten1 ox_xsfp_xboot_xlatep1
 + ox_xsfp_xboot_xlaten2 ox_xsfp_xboot_xlatep2 ox_xsfp_xboot_xgndn1 ox_xsfp_xboot_xgndn2

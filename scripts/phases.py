@@ -18,7 +18,7 @@ HOLD_FAST, HOLD_SLOW = 1e-6, 1e-6  # frozen phases rest this long before an AC r
 SCHEDULES = {
     "settle_fast": [("brief", FAST, 1, BRIEF)] + [("run", FAST, 1, 0)] * 2 + [("long", FAST, 1, 1e-6)],
     "settle_slow": [("brief", SLOW, 0, BRIEF)] + [("run", SLOW, 0, 0)] * 4 + [("long", SLOW, 0, 2e-6)],
-    "psrr": [("brief", FAST, 1, BRIEF)] + [("run", FAST, 1, 0)] * 4 + [("long", FAST, 1, 1.4e-6)],
+    "psrr": [("brief", FAST, 1, BRIEF)] + [("run", FAST, 1, 0)] * 4 + [("long", FAST, 1, 1.15e-6)],
     "run_fast": [("brief", FAST, 1, BRIEF)] + [("run", FAST, 1, 0)] * 5,
     "function_fast": [("brief", FAST, 1, BRIEF)] + [("run", FAST, 1, 0)] * 10,
     "power": [("brief", FAST, 1, BRIEF)] + [("run", FAST, 1, 0)] * 3 + [("run", SLOW, 0, 0)] * 3,

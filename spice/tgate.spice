@@ -138,13 +138,20 @@ XMP A ENB B VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 p
 * GATE brings the bootstrapped gate out for the refresh switches on the output.
 .subckt goaz_tg_az A B EN ENB BST GATE VDD VSS
 XBOOT GATE B EN BST VDD VSS goaz_boot
-XMB A GATE B VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ bootstrapped half, below 300 ohm at ss_hot with the plain halves
+XMB A GATE B VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ bootstrapped half, about 340 ohm at ss_hot with the plain halves
 XMN A EN B VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ plain half for the first tick, the output may be near ground
 XMP A ENB B VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ plain half for an output near VDD
 
 * DUMMIES
 XDN B ENB B VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of XMB and XMN
 XDP B EN B VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of XMP
+
+* SHARED-EDGE PULL-DOWN
+* ENB takes the bootstrapped gate down on the driver's own edge, ahead of the bootstrap's logic. Both
+* auto-zero switches then open together, because a skew between them of a few ps, from the threshold
+* mismatch of the small logic devices, left up to 1 mV of offset.
+XPROTE GATE VDD pe_mid VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.16 $ VDD on its gate keeps the lifted gate off XPULLE, two fingers to halve the drain on the gate
+XPULLE pe_mid ENB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ outruns XPULL, so the logic's mismatch acts only once the gate is low
 .ends goaz_tg_az
 
 * COMMON-MODE SWITCH

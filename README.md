@@ -111,7 +111,7 @@ run time is in doc/bench_times.md, and the crossings of the ranges beyond CI are
 
 ```
 make sim        # whole stage at tt, fast mode: function and settling figures, and build/sim/settle_fast_tt.png
-make test       # pytest on the measurement code, then signoff run on each configuration in signoff/
+make test       # pytest on the measurement code, then signoff run on both configurations side by side
 make layout     # build/gds/goaz_ota.gds from layout/goaz_ota.py (doc/goaz_ota_layout.md)
 make crossings  # the shortest benches at the crossings of the ranges, outside CI (doc/crossings.md)
 ```

@@ -194,3 +194,27 @@ With the first-stage ties at 8 um and 4 kohm, the first-stage common-mode loop o
 In the first run of the drawn core with mismatch, ten of the 80 offset samples read more than 1 mV, up to 22.9 mV (ss_cold, sample 17), and the output still moved by 4 to 59 mV from one sample to the next (offset, 20 seeds at each corner). Eight samples of that seed after a full reset showed why. VBX came out of reset at 0.345 V and took six samples to recover to 0.727 V, because the PRE presets and the first-stage ties load it and its replica carried only 6 uA, and the output CMFB then converged by a quarter a sample, since its refresh capacitor was a third of the sense capacitor (scratch copy of that sample's deck, 2 resets and 8 samples).
 
 - Fix: the VBX replica carries 30 uA at the same density, and the output loop's refresh capacitor equals its sense capacitor (three units). The same seed then holds VBX within 1 mV from the first sample, and its output settles to -1.0 mV (0.5 mV of offset) by the fourth sample (same scratch deck with the changed cells). The offset deck reads the fifth sample after reset and the PSRR deck holds the fifth.
+
+## The auto-zero switches opened with a skew
+
+After the convergence fix, 3 of the 80 offset samples still read 1.065 to 1.095 mV (signoff run on commit 9dc7993, extracted core, ss_cold and ff_cold). A probe of the summing nodes on the 20 ss_cold samples showed that the op-amp's own offset, 0.6 to 5.5 mV, is held to within 0.07 mV from P1 to P2, and that the residual appears as a step of TP - TN when P1E opens (scratch copy of the offset deck, extracted core). We then moved the threshold of each device of one auto-zero switch and its bootstrap by 5 mV, one at a time, and weighted each sensitivity by the kit's threshold spread for that device's area (nominal runs on the schematic, tt and ss_cold). At ss_cold the largest terms come from the small logic devices that time the fall of the bootstrapped gate, XNANDP1 (0.32 mV), XPULLP (0.24 mV) and XINVP (0.11 mV). A skew of a few ps between the two switches lets the common-mode step of the summing nodes at turn-off through as a differential one.
+
+Four changes that do not touch the skew were tried first on the 20 ss_cold samples of the schematic, against 0.56 mV rms and 1.14 mV worst without them:
+
+- XMB as a low-threshold device, so that it opens after XTRACK: 0.47 mV rms, 1.07 mV worst.
+- XTRACK at 6 um by 0.5 um: 0.57 mV rms, 1.17 mV worst.
+- Plain halves opened 4 to 10 ns after the bootstrapped half by an RC delay, so that the loop takes up the bootstrap's charge: 0.63 mV rms, 1.58 mV worst, because at 1.62 V the plain halves barely conduct near VCM.
+- A slower gate pull-down (XPULL at 0.42 um by 0.6 and 1.5 um) made it worse, 1.54 and 3.0 mV rms, and a faster one (XPULL and XPROT at 8 um) left it at 0.57 mV rms.
+
+- Fix: a pull-down pair in each auto-zero switch, XPROTE and XPULLE at 16 um, driven by P1EC, takes the bootstrapped gate down on the shared driver edge before the bootstrap's own logic acts. The 20 ss_cold samples read 0.12 mV rms and 0.32 mV worst on the drawn core (0.35 mV rms and 0.95 mV worst with the pair at 4 um, 0.22 and 0.51 mV at 8 um, both on the schematic). The extra drain on the bootstrapped gate lowers its lift, so the auto-zero switch reads 258 ohm at ss_cold and 342 ohm at ss_hot against 178 ohm before (tgate_ron). XPROTE has two fingers so that only half its drain loads the gate.
+
+## The slow-mode loop at full output has a right-half-plane pole on the drawn core
+
+At ss_cold and ss_hot the differential loop of the amplification phase held at +1 V or -1 V of output in slow mode reads about 92 dB and flat below 1 kHz, while its phase falls from -90 to about -190 deg toward 10 Hz. That is an open-loop pole in the right half plane near 300 Hz, and the sign rule of the loop measurement refuses it. The schematic core at ss_cold reads a plain integrator there and a 101.8 deg margin (loop_slow at ss_cold, schematic and drawn core).
+
+- The extracted wiring is not the cause. With all 790 wiring capacitors of the extraction removed, and then the junction areas too, the shape stays. The held operating points of the two netlists differ by a few mV only, so this is a marginal balance at low frequency.
+- At +1 V, OUTP sits at 1.41 V and XMP2L is 65 mV above its saturation voltage, with four times the output conductance of the state at 0 V. The uneven output conductances turn the injected differential signal into a large common mode at TP and TN, about 28 times the output at 10 Hz against 2 to 4 times at 0 V.
+- Freezing GP2R alone, GNA and GNB, or DPA and DPB (1 F to ground in a scratch copy) removes the pole. Freezing the output CMFB, the first-stage CMFB, the tail boost, the cascode bias or VBX does not. The path therefore runs from the input common mode through the class-AB level shifts and the PMOS branches to the output PMOS on the OUTN side.
+- Removing one and then both XK2 units on each side (DPA to GP2L, DPB to GP2R) left the shape in place (95.1 and 94.9 dB, 171.7 and 172.4 deg at 10 Hz).
+
+The pole sits near 300 Hz, a time constant of about 0.5 ms against a 1 us sample, and the held transient of the same state settles, so we read it as a property of the linearised held state rather than of the clocked stage. It is not mended yet, and pm_amp_slow, pm_az_slow and pm_cm_slow stay without a figure at ss_cold and ss_hot. A lower saturation voltage for XMP2L and XMP2R, with its replica, is the next thing to try.
