@@ -6,9 +6,9 @@ goaz differential supply rejection at 1 MHz, held amplification phase
 .csparam t_stop={t_end-30n}
 
 * SUPPLY WITH RIPPLE
-* The ripple starts 100 ns into the long P2 of the fifth sample, once the output has settled. The fit
+* The ripple starts 100 ns into the long P2 of the fourth sample, once the output has settled. The fit
 * takes the last whole period before P2 falls.
-vvdd vdd_source 0 dc {vdd} sin({vdd} {ripple} 1meg {t_p1_5+200n})
+vvdd vdd_source 0 dc {vdd} sin({vdd} {ripple} 1meg {t_p1_4+200n})
 rvdd vdd_source vdd 0.5
 
 * INPUTS AT VCM

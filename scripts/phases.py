@@ -18,7 +18,7 @@ HOLD_FAST, HOLD_SLOW = 1e-6, 1e-6  # frozen phases rest this long before an AC r
 SCHEDULES = {
     "settle_fast": [("brief", FAST, 1, BRIEF)] + [("run", FAST, 1, 0)] * 2 + [("long", FAST, 1, 1e-6)],
     "settle_slow": [("brief", SLOW, 0, BRIEF)] + [("run", SLOW, 0, 0)] * 4 + [("long", SLOW, 0, 2e-6)],
-    "psrr": [("brief", FAST, 1, BRIEF)] + [("run", FAST, 1, 0)] * 4 + [("long", FAST, 1, 1.15e-6)],
+    "psrr": [("brief", FAST, 1, BRIEF)] + [("run", FAST, 1, 0)] * 3 + [("long", FAST, 1, 1.15e-6)],
     "run_fast": [("brief", FAST, 1, BRIEF)] + [("run", FAST, 1, 0)] * 5,
     "function_fast": [("brief", FAST, 1, BRIEF)] + [("run", FAST, 1, 0)] * 10,
     "power": [("brief", FAST, 1, BRIEF)] + [("run", FAST, 1, 0)] * 3 + [("run", SLOW, 0, 0)] * 3,
@@ -29,12 +29,13 @@ SCHEDULES = {
 # Benches that run several schedules from one deck: each phase is the sum of one source per
 # schedule, and the parameter sel_NAME (1 or 0) switches schedule NAME on.
 MULTI = {
-    # The mode changes more than 5 us after the ramp, the longest start-up allowed. In short, the reset
-    # lasts 100 ns, half a sample, and ends during the supply ramp.
+    # The mode changes more than 5 us after the ramp, the longest start-up allowed, and is followed by
+    # one sample more than the three that confirm a start. In short, the reset lasts 100 ns, half a
+    # sample, and ends during the supply ramp, and 15 samples judge a start-up of up to 2.5 us.
     "startup": {
-        "fast": [("reset", FAST, 1, 0)] * 5 + [("run", FAST, 1, 0)] * 21 + [("run", SLOW, 0, 0)] * 5,
-        "slow": [("reset", SLOW, 0, 0)] + [("run", SLOW, 0, 0)] * 5 + [("run", FAST, 1, 0)] * 8,
-        "short": [("brief", FAST, 1, 100e-9)] + [("run", FAST, 1, 0)] * 25,
+        "fast": [("reset", FAST, 1, 0)] * 5 + [("run", FAST, 1, 0)] * 21 + [("run", SLOW, 0, 0)] * 4,
+        "slow": [("reset", SLOW, 0, 0)] + [("run", SLOW, 0, 0)] * 5 + [("run", FAST, 1, 0)] * 4,
+        "short": [("brief", FAST, 1, 100e-9)] + [("run", FAST, 1, 0)] * 15,
     },
     "headroom": {
         "fast": [("brief", FAST, 1, BRIEF)] + [("run", FAST, 1, 0)] * 4,

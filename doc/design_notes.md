@@ -193,7 +193,7 @@ With the first-stage ties at 8 um and 4 kohm, the first-stage common-mode loop o
 
 In the first run of the drawn core with mismatch, ten of the 80 offset samples read more than 1 mV, up to 22.9 mV (ss_cold, sample 17), and the output still moved by 4 to 59 mV from one sample to the next (offset, 20 seeds at each corner). Eight samples of that seed after a full reset showed why. VBX came out of reset at 0.345 V and took six samples to recover to 0.727 V, because the PRE presets and the first-stage ties load it and its replica carried only 6 uA, and the output CMFB then converged by a quarter a sample, since its refresh capacitor was a third of the sense capacitor (scratch copy of that sample's deck, 2 resets and 8 samples).
 
-- Fix: the VBX replica carries 30 uA at the same density, and the output loop's refresh capacitor equals its sense capacitor (three units). The same seed then holds VBX within 1 mV from the first sample, and its output settles to -1.0 mV (0.5 mV of offset) by the fourth sample (same scratch deck with the changed cells). The offset deck reads the fifth sample after reset and the PSRR deck holds the fifth.
+- Fix: the VBX replica carries 30 uA at the same density, and the output loop's refresh capacitor equals its sense capacitor (three units). The same seed then holds VBX within 1 mV from the first sample, and its output settles to -1.0 mV (0.5 mV of offset) by the fourth sample (same scratch deck with the changed cells). The offset deck reads the fifth sample after reset.
 
 ## The auto-zero switches opened with a skew
 
