@@ -250,8 +250,10 @@ Results name their run. "tt" results come from ``signoff sim`` of the schematic 
      - Fixed: the phase where the gain peaks must lie within 60 deg of 0, and the smallest margin over every
        crossing is taken, both tested on known transfer functions.
      - tests/test_loop.py
-     - met; the rule also refuses the slow-mode loops at +1 V of output at ss_cold and ss_hot, whose
-       low-frequency doublet puts their peak past 90 deg, pending
+     - met; a loop that the rule refuses prints a margin of nan for its own row only, so the other margins
+       of the bench stand. CI (5db8729) and loop_fast at ss_hot after it: the rule refuses the slow-mode
+       loops at +1 and -1 V of output at ss_cold and ss_hot (an open-loop pole in the right half plane)
+       and the fast first-stage common-mode loop at ss_hot, pending
    * - RV-4
      - Mid-rail gates read 22 to 626 kohm at ss_cold.
      - serious
@@ -362,3 +364,12 @@ Results name their run. "tt" results come from ``signoff sim`` of the schematic 
      - Fixed: a 30 uA VBX replica and an output-loop refresh equal to its sense capacitor (design notes).
      - offset, psrr
      - CI (9dc7993): offset at most 1.095 mV (3 of 80 over 1 mV, pending), PSRR at least 46.9 dB
+   * - N6
+     - The two auto-zero switches opened a few ps apart, timed by the mismatch of their bootstraps' small
+       logic devices, which left up to 1.1 mV of offset.
+     - serious
+     - Fixed: a pull-down pair on each bootstrapped gate, driven by P1EC, opens both switches on the shared
+       driver edge (design notes).
+     - offset, tgate_ron, stress
+     - CI (5db8729): offset at most 0.546 mV over 80 samples, PSRR at least 46.9 dB, auto-zero switch
+       342 ohm at ss_hot, stress 0.086 V (pending)

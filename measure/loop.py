@@ -15,6 +15,10 @@ class NoCrossing(MeasureError):
     """The loop gain stays below 1 at every frequency, so the loop has no crossover."""
 
 
+class WrongSign(MeasureError):
+    """The phase where the loop gain peaks is not that of negative feedback."""
+
+
 def double_injection(tv, ti):
     tv = np.asarray(tv, dtype=complex)
     ti = np.asarray(ti, dtype=complex)
@@ -53,8 +57,8 @@ def phase_margin(f, T):
     top = int(np.argmax(magnitude))
     at_peak = (phase[top] + 180.0) % 360.0 - 180.0
     if abs(at_peak) > SIGN_LIMIT:
-        raise MeasureError(f"phase is {at_peak:.1f} deg at {f[top]:g} Hz, where |T| peaks, "
-                           "not a negative-feedback loop")
+        raise WrongSign(f"phase is {at_peak:.1f} deg at {f[top]:g} Hz, where |T| peaks, "
+                        "not a negative-feedback loop")
     phase += at_peak - phase[top]
 
     # Interpolate both magnitude and phase in log f.
@@ -79,7 +83,7 @@ def main(argv=None):
     parser.add_argument("--held", default="held", help="1 where the bench accepted the held operating point")
     args = parser.parse_args(argv)
 
-    results, refused, uncrossed = [], [], []
+    results, refused, wrong, uncrossed = [], [], [], []
     for file in args.files:
         data = read(locate(file), [args.tv, args.ti, args.held])
         tv, ti = data.complex(args.tv), data.complex(args.ti)
@@ -95,12 +99,16 @@ def main(argv=None):
         except NoCrossing as error:
             uncrossed.append(f"note: {file}: {error}, so it sets no margin")
             results.append((math.nan, math.nan))
+        except WrongSign as error:
+            wrong.append(f"note: {file}: {error}, so {args.name} is not a figure")
+            results.append((math.nan, math.nan))
         except MeasureError as error:
             raise MeasureError(f"{data.path}: {error}") from None
 
-    # A refused operating point is a failing figure, so the worst margin is then nan.
+    # A refused operating point or a loop of the wrong sign is a failing figure, so the worst margin is
+    # then nan, and the bench's other margins still stand on their own files.
     crossed = [result for result in results if not math.isnan(result[1])]
-    if refused:
+    if refused or wrong:
         worst = (math.nan, math.nan)
     elif not crossed:
         raise MeasureError("no loop gain of the files crosses 1, so no margin is measured")
@@ -115,7 +123,7 @@ def main(argv=None):
         lines.append(format_figure(f"{args.name}_{number}_fc_mhz", crossover * 1e-6))
     for file in refused:
         lines.append(f"note: {file}: the held operating point was refused, so {args.name} is not a figure")
-    return lines + uncrossed
+    return lines + wrong + uncrossed
 
 
 if __name__ == "__main__":

@@ -187,6 +187,18 @@ def test_refused_operating_point_is_a_failing_figure(tmp_path, signals, command)
     assert "refused.txt: the held operating point was refused" in result.stdout
 
 
+def test_loop_of_the_wrong_sign_is_a_failing_figure(tmp_path, signals, command):
+    write_loop(signals, tmp_path / "good.txt", 20e6)
+    tv, ti = injection_ratios(-integrator_and_pole(F, 10e6, 20e6))
+    signals.write(tmp_path / "negated.txt", {"frequency": F, "tv": tv, "ti": ti, "held": np.ones(len(F))})
+
+    result = command("measure.loop", "good.txt", "negated.txt", "--name", "pm_cm_deg")
+
+    assert result.returncode == 0, result.stderr
+    assert "pm_cm_deg = nan" in result.stdout.splitlines()
+    assert "negated.txt: phase is" in result.stdout and "not a negative-feedback loop" in result.stdout
+
+
 def test_loop_without_held_column_fails(tmp_path, signals, command):
     tv, ti = injection_ratios(integrator_and_pole(F, 10e6, 20e6))
     signals.write(tmp_path / "bare.txt", {"frequency": F, "tv": tv, "ti": ti})

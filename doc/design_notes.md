@@ -215,6 +215,6 @@ At ss_cold and ss_hot the differential loop of the amplification phase held at +
 - The extracted wiring is not the cause. With all 790 wiring capacitors of the extraction removed, and then the junction areas too, the shape stays. The held operating points of the two netlists differ by a few mV only, so this is a marginal balance at low frequency.
 - At +1 V, OUTP sits at 1.41 V and XMP2L is 65 mV above its saturation voltage, with four times the output conductance of the state at 0 V. The uneven output conductances turn the injected differential signal into a large common mode at TP and TN, about 28 times the output at 10 Hz against 2 to 4 times at 0 V.
 - Freezing GP2R alone, GNA and GNB, or DPA and DPB (1 F to ground in a scratch copy) removes the pole. Freezing the output CMFB, the first-stage CMFB, the tail boost, the cascode bias or VBX does not. The path therefore runs from the input common mode through the class-AB level shifts and the PMOS branches to the output PMOS on the OUTN side.
-- Removing one and then both XK2 units on each side (DPA to GP2L, DPB to GP2R) left the shape in place (95.1 and 94.9 dB, 171.7 and 172.4 deg at 10 Hz).
+- Three changes, each made in a copy of the extracted netlist, left the shape in place at ss_cold: one XK2 unit removed on each side (DPA to GP2L, DPB to GP2R), 95.1 dB and 171.7 deg at 10 Hz; both XK2 units removed, 94.9 dB and 172.4 deg; the link capacitors CAL and CAR at four units instead of five, 97.6 dB and 168.2 deg.
 
 The pole sits near 300 Hz, a time constant of about 0.5 ms against a 1 us sample, and the held transient of the same state settles, so we read it as a property of the linearised held state rather than of the clocked stage. It is not mended yet, and pm_amp_slow, pm_az_slow and pm_cm_slow stay without a figure at ss_cold and ss_hot. A lower saturation voltage for XMP2L and XMP2R, with its replica, is the next thing to try.
