@@ -49,6 +49,7 @@ foreach fast 1 0
     set hold_index = $&index_now
     reset
     tran 0.5n $stop_time
+    set tran_stop = $stop_time
 .include hold_pin.inc
 
     * GAIN FROM THE CORE'S OWN INPUT

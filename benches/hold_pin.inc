@@ -3,9 +3,11 @@
 * a phase. It pins the nodes of holds.inc to their last transient voltages, sets every phase source to
 * its last level, solves the operating point and judges the held state. The state is accepted (gap_ok = 1)
 * when every pinned node moved less than 1 mV over the last 100 ns of the transient, every watched node
-* comes back within 1 mV of the transient and every pin carries less than 100 nA, a leakage current.
-* Needs: holds.inc in the netlist, hold_index (the held state and mode, see hold_nodes.inc) and
-* hold_nodes.inc, which sets pinned, pins and watched. Leaves gap_ok, gap_mv and the state's pins closed.
+* comes back within 1 mV of the transient, every pin carries less than 100 nA, a leakage current, and the
+* transient reached its stop time.
+* Needs: holds.inc in the netlist, hold_index (the held state and mode, see hold_nodes.inc),
+* tran_stop (the transient's stop time) and hold_nodes.inc, which sets pinned, pins and watched. Leaves
+* gap_ok, gap_mv and the state's pins closed.
 .include hold_nodes.inc
 set phases = ( p1 p1e p2 p1b p2b pr pre mode )
 set phase_nodes = ( p1_source p1e_source p2_source p1b_source p2b_source pr_source pre_source mode_source )
@@ -14,8 +16,13 @@ set phase_nodes = ( p1_source p1e_source p2_source p1b_source p2b_source pr_sour
 let last = length(time) - 1
 let back = last
 let t_back = time[last] - 100n
-while time[back] > t_back
+while (back gt 0) and (time[back] gt t_back)
   let back = back - 1
+end
+let tran_stop_value = $tran_stop
+let tran_whole = time[last] ge (tran_stop_value - 1n)
+if tran_whole eq 0
+  echo "note: the transient stopped at $&time[$&last] s, short of $tran_stop s, so the held state is refused"
 end
 let drift = 0
 set drift_node = none
@@ -96,6 +103,7 @@ let pin_na = 1e9*pin_max
 echo "pin_na = $&pin_na"
 echo "note: largest pin current at $pin_node"
 let drift_then = {$tran_plot}.drift_mv
-let gap_ok = (op_gap_mv le 1) and (pin_na le 100) and (drift_then le 1)
+let whole_then = {$tran_plot}.tran_whole
+let gap_ok = (op_gap_mv le 1) and (pin_na le 100) and (drift_then le 1) and (whole_then eq 1)
 set gap_ok = $&gap_ok
 set gap_mv = $&op_gap_mv

@@ -26,6 +26,7 @@ while k <= $#states
   set hold_index = $&index_now
   reset
   tran 0.5n $&t_end
+  set tran_stop = $&t_end
   let vod_held = v(outp)[length(time)-1] - v(outn)[length(time)-1]
   let vid_held = v(inp)[length(time)-1] - v(inn)[length(time)-1]
   echo "vod_held = $&vod_held"

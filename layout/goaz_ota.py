@@ -62,13 +62,13 @@ DEVICES = {
 
     # SLOW-MODE GATE SWITCHES
     "GP1L": ("nfet", 1, 0.15, 1, ("GP1LF", "MODET", "GP1L", "VSS")),
-    "GU1L": ("pfet", 0.5, 0.15, 1, ("GP1LF", "MODET", "VDD", "VDD")),
+    "GU1L": ("pfet", 0.5, 0.5, 1, ("GP1LF", "MODET", "VDD", "VDD")),
     "GP1R": ("nfet", 1, 0.15, 1, ("GP1RF", "MODET", "GP1R", "VSS")),
-    "GU1R": ("pfet", 0.5, 0.15, 1, ("GP1RF", "MODET", "VDD", "VDD")),
+    "GU1R": ("pfet", 0.5, 0.5, 1, ("GP1RF", "MODET", "VDD", "VDD")),
     "GP2L": ("nfet", 4, 0.15, 1, ("GP2LF", "MODET", "GP2L", "VSS")),
-    "GU2L": ("pfet", 0.5, 0.15, 1, ("GP2LF", "MODET", "VDD", "VDD")),
+    "GU2L": ("pfet", 0.5, 0.5, 1, ("GP2LF", "MODET", "VDD", "VDD")),
     "GP2R": ("nfet", 4, 0.15, 1, ("GP2RF", "MODET", "GP2R", "VSS")),
-    "GU2R": ("pfet", 0.5, 0.15, 1, ("GP2RF", "MODET", "VDD", "VDD")),
+    "GU2R": ("pfet", 0.5, 0.5, 1, ("GP2RF", "MODET", "VDD", "VDD")),
 
     # MILLER COMPENSATION AND LINK CAPACITORS
     "RZL": ("res", 1, 4.3, 1, ("X1", "ZL1", "VSS")),

@@ -290,12 +290,14 @@ def main():
              "* PINS FOR THE AC OPERATING POINT",
              "* Every node that has no DC path to a source in a held state is pinned to its last transient",
              "* voltage through an inductor, 1 TH in the transient and 1e15 H in the AC runs, a short at DC. A pin is closed",
-             "* (r_pinN = 1) only in the held states that need it and open (1e15) otherwise.",
+             "* (r_pinN = 1) only in the held states that need it and open (1e15) otherwise. 1 aF on each coil",
+             "* keeps an open pin's inner node out of the solver's way, and adds nothing a circuit node would notice.",
              ".param " + " ".join(f"pin{index}=0 r_pin{index}=1e15" for index in range(1, len(pinned) + 1))]
     for index, node in enumerate(pinned, start=1):
         lines += [f"vpin{index} pin_source{index} 0 dc {{pin{index}}}",
                   f"lpin{index} pin_source{index} pin_coil{index} 1t",
-                  f"rpin{index} pin_coil{index} {node} {{r_pin{index}}}"]
+                  f"rpin{index} pin_coil{index} {node} {{r_pin{index}}}",
+                  f"cpin{index} pin_coil{index} 0 1a"]
     lines += ["",
               "* LOOP BREAKS",
               "* The stage's AOP and AON (core outputs) reach OUTP and OUTN, and the first-stage CMFB's CMTC reaches",

@@ -54,13 +54,13 @@ XMP2RF OUTN GP2RF VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=32 ad=9.57 as=9.
 * SLOW-MODE GATE SWITCHES
 * The PMOS gates are coupled nodes, so their switched parts are cut at the gate and held at VDD.
 XGP1L GP1LF MODET GP1L VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, passes 0.3 to 0.8 V
-XGU1L GP1LF MODET VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XGU1L GP1LF MODET VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long, so that its leak does not tie the floating gate in fast mode
 XGP1R GP1RF MODET GP1R VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGU1R GP1RF MODET VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XGU1R GP1RF MODET VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XGP2L GP2LF MODET GP2L VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ keeps 0.2 pF of gate above 1 GHz
-XGU2L GP2LF MODET VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XGU2L GP2LF MODET VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XGP2R GP2RF MODET GP2R VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XGU2R GP2RF MODET VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XGU2R GP2RF MODET VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * MILLER COMPENSATION
 XRZL X1 ZL1 VSS sky130_fd_pr__res_high_po w=1 l=4.3 $ 2 kohm, zero near the auto-zero second pole

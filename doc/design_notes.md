@@ -218,3 +218,15 @@ At ss_cold and ss_hot the differential loop of the amplification phase held at +
 - Three changes, each made in a copy of the extracted netlist, left the shape in place at ss_cold: one XK2 unit removed on each side (DPA to GP2L, DPB to GP2R), 95.1 dB and 171.7 deg at 10 Hz; both XK2 units removed, 94.9 dB and 172.4 deg; the link capacitors CAL and CAR at four units instead of five, 97.6 dB and 168.2 deg.
 
 The pole sits near 300 Hz, a time constant of about 0.5 ms against a 1 us sample, and the held transient of the same state settles, so we read it as a property of the linearised held state rather than of the clocked stage. It is not mended yet, and pm_amp_slow, pm_az_slow and pm_cm_slow stay without a figure at ss_cold and ss_hot. A lower saturation voltage for XMP2L and XMP2R, with its replica, is the next thing to try.
+
+## The slow-mode pull-ups tied the floating PMOS gates in fast mode
+
+At ss_hot the first-stage common-mode loop of the held amplification phase read about -13 dB from 300 Hz to 1 MHz, where the nested path holds the first-stage common mode, but rose to +6.4 dB with -63 deg at 10 Hz, so the loop measurement refused it and pm_cm_fast had no figure (loop_fast at ss_hot, drawn core). In fast mode XGP1L joins GP1L to GP1LF, where the pull-up XGU1L sits with no gate drive. At 0.15 um and 85 C that pull-up leaks 92 pA with 9.5e-11 S of drain conductance, which on the 170 fF of GP1L puts a corner near 50 Hz. Below it GP1L and GP1R stop following the class-AB branches, and the first-stage common-mode gain rises. Cancelling the conductance of XGU1L and XGU1R alone took the loop to -9.7 dB at 10 Hz, and of all four pull-ups to -13.9 dB, while cancelling gmin on every coupled gate changed nothing (scratch copies of loop_fast, amp state, ss_hot).
+
+- Fix: XGU1L, XGU1R, XGU2L and XGU2R are 0.5 um long, which takes their leak to 15 fA. The ct loop then stays at -14 dB down to 10 Hz at ss_hot (-12.5 dB at tt), and the other margins, settle_fast, startup and the slow-mode margins moved by less than 0.1 deg and 0.1 ns (the same benches on a copy of the extracted netlist). In slow mode the longer pull-up still charges the 0.3 pF gate of XMP2LF within a few ns.
+
+## A held transient stopped at its first step
+
+With the longer slow-mode pull-ups, the transient that leads to the held amplification state of loop_fast at ss_hot stopped at 10 fs with "timestep too small" at the coil of an open pin, after the two auto-zero states had run in the same deck. The search for the sample 100 ns before the end then ran below the start of the record and never ended, so the run would have reached its time-out (loop_fast at ss_hot, drawn core).
+
+- Fix: each pin's coil node carries 1 aF to ground, so an open pin's inner node, which saw only 1 TH and 1e15 ohm, has a capacitance of its own for the solver. The search stops at the first sample, and a held state whose transient does not reach its stop time is refused, so its figure fails (holds.inc from scripts/holds.py, hold_pin.inc).
