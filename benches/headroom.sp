@@ -60,6 +60,10 @@ xpmp2f pmp2fd pmp2fg pmp2fs pmp2fb xdut.x2 xdut.xota.gpcr xdut.xota.pc2b vdd pro
 xpms1f pms1fd pms1fg pms1fs pms1fb xdut.xota.pc1b xdut.xota.gp1l vdd vdd probe_p w=8 l=0.5 nf=4
 xpms2f pms2fd pms2fg pms2fs pms2fb xdut.xota.pc2b xdut.xota.gp1r vdd vdd probe_p w=8 l=0.5 nf=4
 
+* KLU, set for every deck in the configuration, does not find the slow-mode operating point of this
+* deck at ss_cold and ff_cold, so it keeps the sparse solver.
+.option sparse
+
 .control
 * PROBES
 * Margin is |VDS| - |VDSAT| of each replica. The four-fifths PMOS parts are off in slow mode.

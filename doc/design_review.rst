@@ -293,7 +293,8 @@ Results name their run. "tt" results come from ``signoff sim`` of the schematic 
      - minor
      - Fixed: the amplification phase is held at 0 and plus and minus 1 V of output, and the worst is printed.
      - loop_fast and loop_slow
-     - met in fast mode; slow mode at plus 1 V at ss_cold and ss_hot refused, pending
+     - met in fast mode at every corner (loop_fast at ss_hot and tt on 985d147, CI for the others); slow mode
+       at plus and minus 1 V at ss_cold and ss_hot refused, pending
    * - RV-10
      - The held-state check missed a moving state and a refused point gave no figure.
      - serious

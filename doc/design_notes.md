@@ -230,3 +230,9 @@ At ss_hot the first-stage common-mode loop of the held amplification phase read 
 With the longer slow-mode pull-ups, the transient that leads to the held amplification state of loop_fast at ss_hot stopped at 10 fs with "timestep too small" at the coil of an open pin, after the two auto-zero states had run in the same deck. The search for the sample 100 ns before the end then ran below the start of the record and never ended, so the run would have reached its time-out (loop_fast at ss_hot, drawn core).
 
 - Fix: each pin's coil node carries 1 aF to ground, so an open pin's inner node, which saw only 1 TH and 1e15 ohm, has a capacitance of its own for the solver. The search stops at the first sample, and a held state whose transient does not reach its stop time is refused, so its figure fails (holds.inc from scripts/holds.py, hold_pin.inc).
+
+## KLU did not find one operating point
+
+With the KLU solver set for every deck, the slow-mode transient of the headroom deck at ss_cold and ff_cold failed dynamic gmin stepping at its operating point and then spent more than ten minutes in true gmin stepping, while every other run of the configuration finished with the same figures as before (CI run of commit 985d147, stopped by hand).
+
+- Fix: the headroom deck sets the sparse solver for itself and reads 90.0 and 84.2 mV at ss_cold and ff_cold (headroom on the drawn core).
