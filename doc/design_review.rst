@@ -343,9 +343,10 @@ Results name their run. "tt" results come from ``signoff sim`` of the schematic 
    * - AR-5
      - CI time.
      - minor
-     - Shorter schedules and a 0.5 ns step; every bench's time is in doc/bench_times.md.
+     - Shorter schedules and a 0.5 ns step, both configurations side by side, the KLU solver and shorter
+       start-up and PSRR schedules; every bench's time is in doc/bench_times.md.
      - .ci/run prints its wall time
-     - 13385 s of runs, 27.9 minutes on 8 cores (9dc7993)
+     - CI (892c003): 1552 s of wall time on 8 cores, 13188 s of runs
    * - AR-6
      - The capture instant.
      - minor
@@ -374,3 +375,18 @@ Results name their run. "tt" results come from ``signoff sim`` of the schematic 
      - offset, tgate_ron, stress
      - CI (5db8729): offset at most 0.546 mV over 80 samples, PSRR at least 46.9 dB, auto-zero switch
        342 ohm at ss_hot, stress 0.086 V (pending)
+   * - N7
+     - In fast mode the slow-mode pull-ups leaked into the floating PMOS gates at 85 C, so the held
+       first-stage common-mode loop rose above 1 below 30 Hz and the loop measurement refused it.
+     - minor
+     - Fixed: the four pull-ups are 0.5 um long, in the schematic and the drawn core (design notes).
+     - loop_fast at ss_hot
+     - loop_fast at ss_hot on 985d147: pm_amp, pm_az and pm_cm 87.4, 52.3 and 87.4 deg
+   * - N8
+     - A held transient could stop at its first step, and the hold check then never ended. KLU did not
+       find the slow-mode operating point of the headroom deck at ss_cold and ff_cold.
+     - minor
+     - Fixed: 1 aF on each pin's coil node, a bounded search that refuses a short transient, and the sparse
+       solver for the headroom deck (design notes).
+     - loop, gain and headroom benches
+     - loop_fast at ss_hot on 985d147; headroom at ss_cold and ff_cold on 892c003

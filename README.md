@@ -67,37 +67,37 @@ the schematic, outside CI: the gain stays within 1.99 to 2.01 for an input commo
 
 ## Results
 
-The figures below come from `signoff run signoff/goaz.toml` and `signoff run signoff/goaz_ota.toml` on
-commit 9dc7993 (2026-12-25), the commands that CI runs, with the op-amp core extracted from its layout and
-every other block from its schematic, at tt, ss_cold, ss_hot and ff_cold, and with 20 fixed-seed mismatch
-samples at each corner for offset and PSRR. The phase generator is not built, so the benches clock
-goaz_stage from the bench and the power rows leave out the logic. The worst figure is over every corner,
-level and sample.
+The figures below come from the CI run of commit 892c003 on a clean clone (2026-12-26), which runs
+`signoff run signoff/goaz.toml` and `signoff run signoff/goaz_ota.toml` side by side, with the op-amp core
+extracted from its layout and every other block from its schematic, at tt, ss_cold, ss_hot and ff_cold,
+and with 20 fixed-seed mismatch samples at each corner for offset and PSRR. The phase generator is not
+built, so the benches clock goaz_stage from the bench and the power rows leave out the logic. The worst
+figure is over every corner, level and sample. That run took 1552 s of wall time on 8 cores.
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
-| Closed-loop gain | 1.99 to 2.01 | 2.0004 to 2.0051 | 2.0079 (ff_cold), least 2.0002 | met |
+| Closed-loop gain | 1.99 to 2.01 | 2.0005 to 2.0076 | 2.0076 (tt), least 1.9997 (ff_cold) | met |
 | Start-up to valid samples | at most 5 us | 1.14 us fast, 1.90 us slow | 1.90 us (ss_hot) | met |
-| Settling to 0.1%, fast mode | at most 80 ns | 31.6 ns | 50.0 ns (ss_cold) | met |
-| Settling to 0.1%, slow mode | at most 400 ns | 122 ns | 307 ns (ss_hot) | met |
-| Op-amp DC gain, 1 V output range, both modes | at least 72 dB | 89.1 dB | 89.0 dB (ff_cold) | met |
-| Op-amp DC gain, drawn core alone (goaz_ota.toml) | at least 72 dB | 89.1 dB | 89.0 dB (ff_cold) | met, SIGNOFF PASS |
-| Phase margin, amplification, fast | at least 55 deg | 82.6 deg | 81.1 deg (ff_cold) | no figure at ss_hot |
-| Phase margin, auto-zero, fast | at least 45 deg | 48.9 deg | 46.2 deg (ff_cold) | no figure at ss_hot |
-| Phase margin, common mode, fast | at least 45 deg | 95.1 deg | 95.1 deg (tt) | no figure at ss_hot |
-| Phase margin, amplification, slow | at least 55 deg | 91.4 deg | 89.9 deg (ff_cold) | no figure at ss_cold, ss_hot |
-| Phase margin, auto-zero, slow | at least 45 deg | 58.9 deg | 56.6 deg (ff_cold) | no figure at ss_cold, ss_hot |
-| Phase margin, common mode, slow | at least 45 deg | 89.0 deg | 89.0 deg (tt) | no figure at ss_cold, ss_hot |
-| Offset after auto-zero, 20 samples a corner | at most 1 mV | | 1.095 mV (ss_cold) | missed in 3 of 80 samples |
-| PSRR at 1 MHz, hold, 20 samples a corner | at least 40 dB | | 46.9 dB (ff_cold) | met |
-| Power, fast mode, tt | at most 1.2 mW | 0.881 mW | | met |
+| Settling to 0.1%, fast mode | at most 80 ns | 31.6 ns | 50.3 ns (ss_cold) | met |
+| Settling to 0.1%, slow mode | at most 400 ns | 121 ns | 301 ns (ss_hot) | met |
+| Op-amp DC gain, 1 V output range, both modes | at least 72 dB | 89.4 dB | 89.3 dB (ss_hot) | met |
+| Op-amp DC gain, drawn core alone (goaz_ota.toml) | at least 72 dB | 89.4 dB | 89.3 dB (ss_hot) | met, SIGNOFF PASS |
+| Phase margin, amplification, fast | at least 55 deg | 82.8 deg | 81.5 deg (ff_cold) | met |
+| Phase margin, auto-zero, fast | at least 45 deg | 48.0 deg | 45.9 deg (ff_cold) | met |
+| Phase margin, common mode, fast | at least 45 deg | 94.8 deg | 87.4 deg (ss_hot) | met |
+| Phase margin, amplification, slow | at least 55 deg | 91.6 deg | 90.1 deg (ff_cold) | no figure at ss_cold, ss_hot |
+| Phase margin, auto-zero, slow | at least 45 deg | 58.5 deg | 56.5 deg (ff_cold) | met |
+| Phase margin, common mode, slow | at least 45 deg | 89.0 deg | 85.4 deg (ss_hot) | met |
+| Offset after auto-zero, 20 samples a corner | at most 1 mV | | 0.611 mV (tt) | met |
+| PSRR at 1 MHz, hold, 20 samples a corner | at least 40 dB | | 47.9 dB (ss_cold) | met |
+| Power, fast mode, tt | at most 1.2 mW | 0.882 mW | | met |
 | Power, slow mode, tt | at most 0.3 mW | 0.254 mW | | met |
-| Settling to 0.01%, fast (stretch) | at most 80 ns | 52.9 ns | 64.5 ns (ss_hot) | met |
-| Slew boost ratio (stretch) | at least 3 | 3.92 | 3.24 (ss_cold) | met |
+| Settling to 0.01%, fast (stretch) | at most 80 ns | 50.8 ns | 63.9 ns (ss_hot) | met |
+| Slew boost ratio (stretch) | at least 3 | 3.95 | 3.25 (ss_cold) | met |
 | Recovery after a plus or minus 1 V sample (project) | at most 2 samples | 1 | 1 | met |
-| Start-up after a 100 ns reset (project) | at most 5 us | 1.04 us | 1.44 us (ss_cold) | met |
-| First-stage headroom, both modes (project) | at least 50 mV | 85.5 mV | 63.3 mV (ss_hot) | met |
-| Oxide stress of boosted devices over VDD (project) | at most 0 V | 0.078 V | 0.082 V (ff_cold) | missed |
+| Start-up after a 100 ns reset (project) | at most 2.5 us | 1.04 us | 1.44 us (ss_cold) | met |
+| First-stage headroom, both modes (project) | at least 50 mV | 85.3 mV | 63.2 mV (ss_hot) | met |
+| Oxide stress of boosted devices over VDD (project) | at most 0 V | 0.086 V | 0.086 V (tt) | missed |
 | Switch resistance, signal gates (project) | at most 2 kohm | 166 to 256 ohm | 901 ohm (input, ss_cold) | met |
 | Switch resistance, small CMFB gates (project) | at most 20 kohm | 1.28 kohm | 7.04 kohm (ss_cold) | met |
 | Model, logic and flow rows | | | | not built |

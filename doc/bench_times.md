@@ -1,25 +1,25 @@
 # Bench run times
 
-Each bench's runs in signoff run of signoff/goaz.toml (-j 6) and signoff/goaz_ota.toml (-j 2) side by side on commit 9dc7993, one ngspice thread a run. A run's time spans the writing of its
+Each bench's runs in the CI run of commit 892c003 on a clean clone, with signoff run of goaz.toml (-j 8) and goaz_ota.toml (-j 2) side by side, one ngspice thread a run. A run's time spans the writing of its
 deck to its last output, so it holds the simulation and the measurement script.
 
 | Configuration | Bench | Runs | Mean, s | Longest, s | Total, s |
 |---|---|---|---|---|---|
-| goaz | function | 4 | 58 | 70 | 234 |
-| goaz | gain | 4 | 275 | 294 | 1099 |
-| goaz | headroom | 4 | 74 | 78 | 298 |
-| goaz | loop_fast | 4 | 181 | 204 | 723 |
-| goaz | loop_slow | 4 | 335 | 369 | 1342 |
-| goaz | offset | 80 | 28 | 35 | 2218 |
-| goaz | power | 1 | 57 | 57 | 57 |
-| goaz | psrr | 80 | 43 | 50 | 3460 |
-| goaz | recovery | 4 | 66 | 73 | 264 |
-| goaz | settle_fast | 4 | 31 | 36 | 126 |
-| goaz | settle_slow | 4 | 109 | 111 | 437 |
-| goaz | slew | 4 | 31 | 36 | 122 |
-| goaz | startup | 4 | 420 | 444 | 1681 |
-| goaz | stress | 4 | 44 | 53 | 178 |
+| goaz | function | 4 | 70 | 83 | 279 |
+| goaz | gain | 4 | 356 | 379 | 1422 |
+| goaz | headroom | 4 | 84 | 93 | 336 |
+| goaz | loop_fast | 4 | 288 | 317 | 1152 |
+| goaz | loop_slow | 4 | 369 | 375 | 1476 |
+| goaz | offset | 80 | 23 | 31 | 1861 |
+| goaz | power | 1 | 47 | 47 | 47 |
+| goaz | psrr | 80 | 30 | 38 | 2418 |
+| goaz | recovery | 4 | 55 | 68 | 219 |
+| goaz | settle_fast | 4 | 35 | 42 | 142 |
+| goaz | settle_slow | 4 | 113 | 127 | 450 |
+| goaz | slew | 4 | 28 | 33 | 112 |
+| goaz | startup | 4 | 411 | 493 | 1646 |
+| goaz | stress | 4 | 45 | 49 | 181 |
 | goaz | tgate_ron | 4 | 5 | 5 | 20 |
-| goaz_ota | gain | 4 | 282 | 289 | 1128 |
+| goaz_ota | gain | 4 | 356 | 384 | 1425 |
 
-All runs together take 13385 s of one core, 27.9 minutes on 8 cores.
+All runs together take 13188 s of one core, 27.5 minutes on 8 cores.
