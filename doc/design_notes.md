@@ -206,7 +206,7 @@ Four changes that do not touch the skew were tried first on the 20 ss_cold sampl
 - Plain halves opened 4 to 10 ns after the bootstrapped half by an RC delay, so that the loop takes up the bootstrap's charge: 0.63 mV rms, 1.58 mV worst, because at 1.62 V the plain halves barely conduct near VCM.
 - A slower gate pull-down (XPULL at 0.42 um by 0.6 and 1.5 um) made it worse, 1.54 and 3.0 mV rms, and a faster one (XPULL and XPROT at 8 um) left it at 0.57 mV rms.
 
-- Fix: a pull-down pair in each auto-zero switch, XPROTE and XPULLE at 16 um, driven by P1EC, takes the bootstrapped gate down on the shared driver edge before the bootstrap's own logic acts. The 20 ss_cold samples read 0.12 mV rms and 0.32 mV worst on the drawn core (0.35 mV rms and 0.95 mV worst with the pair at 4 um, 0.22 and 0.51 mV at 8 um, both on the schematic). The extra drain on the bootstrapped gate lowers its lift, so the auto-zero switch reads 258 ohm at ss_cold and 342 ohm at ss_hot against 178 ohm before (tgate_ron). XPROTE has two fingers so that only half its drain loads the gate.
+- Fix: a pull-down pair in each auto-zero switch, XPROTE and XPULLE at 16 um, driven by P1EC, takes the bootstrapped gate down on the shared driver edge before the bootstrap's own logic acts. The 20 ss_cold samples read 0.12 mV rms and 0.32 mV worst on the drawn core (0.35 mV rms and 0.95 mV worst with the pair at 4 um, 0.22 and 0.51 mV at 8 um, both on the schematic). The extra drain on the bootstrapped gate lowers its lift, so the auto-zero switch reads 251 ohm at ss_cold and 342 ohm at ss_hot against 178 ohm at ss_cold before (tgate_ron in the CI run of 892c003). XPROTE has two fingers so that only half its drain loads the gate.
 
 ## The slow-mode loop at full output has a right-half-plane pole on the drawn core
 
