@@ -22,7 +22,8 @@ end
 let tran_stop_value = $tran_stop
 let tran_whole = time[last] ge (tran_stop_value - 1n)
 if tran_whole eq 0
-  echo "note: the transient stopped at $&time[$&last] s, short of $tran_stop s, so the held state is refused"
+  let stop_at = time[last]
+  echo "note: the transient stopped at $&stop_at s, short of $tran_stop s, so the held state is refused"
 end
 let drift = 0
 set drift_node = none
