@@ -83,7 +83,7 @@ def main(argv=None):
     parser.add_argument("--held", default="held", help="1 where the bench accepted the held operating point")
     args = parser.parse_args(argv)
 
-    results, refused, wrong, uncrossed = [], [], [], []
+    results, failing, uncrossed = [], [], []
     for file in args.files:
         data = read(locate(file), [args.tv, args.ti, args.held])
         tv, ti = data.complex(args.tv), data.complex(args.ti)
@@ -91,7 +91,7 @@ def main(argv=None):
         if not np.all((held == 0) | (held == 1)):
             raise MeasureError(f"{data.path}: column '{args.held}' holds other values than 0 and 1")
         if not held.all():
-            refused.append(file)
+            failing.append(f"note: {file}: the held operating point was refused, so {args.name} is not a figure")
             results.append((math.nan, math.nan))
             continue
         try:
@@ -100,7 +100,7 @@ def main(argv=None):
             uncrossed.append(f"note: {file}: {error}, so it sets no margin")
             results.append((math.nan, math.nan))
         except WrongSign as error:
-            wrong.append(f"note: {file}: {error}, so {args.name} is not a figure")
+            failing.append(f"note: {file}: {error}, so {args.name} is not a figure")
             results.append((math.nan, math.nan))
         except MeasureError as error:
             raise MeasureError(f"{data.path}: {error}") from None
@@ -108,7 +108,7 @@ def main(argv=None):
     # A refused operating point or a loop of the wrong sign is a failing figure, so the worst margin is
     # then nan, and the bench's other margins still stand on their own files.
     crossed = [result for result in results if not math.isnan(result[1])]
-    if refused or wrong:
+    if failing:
         worst = (math.nan, math.nan)
     elif not crossed:
         raise MeasureError("no loop gain of the files crosses 1, so no margin is measured")
@@ -121,9 +121,7 @@ def main(argv=None):
     for number, (crossover, margin) in enumerate(results, start=1):
         lines.append(format_figure(f"{args.name}_{number}", margin))
         lines.append(format_figure(f"{args.name}_{number}_fc_mhz", crossover * 1e-6))
-    for file in refused:
-        lines.append(f"note: {file}: the held operating point was refused, so {args.name} is not a figure")
-    return lines + wrong + uncrossed
+    return lines + failing + uncrossed
 
 
 if __name__ == "__main__":
