@@ -390,3 +390,10 @@ Results name their run. "tt" results come from ``signoff sim`` of the schematic 
        solver for the headroom deck (design notes).
      - loop, gain and headroom benches
      - loop_fast at ss_hot on 985d147; headroom at ss_cold and ff_cold on 892c003
+   * - N9
+     - Slow-mode PSRR at 1 MHz read 33.6 dB, through ties too strong for slow mode, uneven VDD coupling of
+       GP1L and GP1R, and source mismatch.
+     - serious
+     - Weaker slow-mode ties. The track and mismatch terms stay open.
+     - psrr (psrr_slow_db)
+     - pending

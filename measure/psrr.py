@@ -22,6 +22,7 @@ def main(argv=None):
     parser.add_argument("--gain", type=float, required=True, help="closed-loop gain")
     parser.add_argument("--from", dest="start", type=float, default=None, help="s, start of the fit")
     parser.add_argument("--name", default="psrr_db")
+    parser.add_argument("--mode", default="", help="word added to the names of the amplitudes")
     args = parser.parse_args(argv)
 
     data = read(locate(args.file), [args.output, args.supply])
@@ -48,10 +49,11 @@ def main(argv=None):
     if a_supply < FLOOR_SUPPLY:
         raise MeasureError(f"{data.path}: supply column '{args.supply}' carries no ripple at {args.frequency:g} Hz")
 
+    mode = f"_{args.mode}" if args.mode else ""
     return [
         format_figure(args.name, 20 * math.log10(args.gain * a_supply / a_output)),
-        format_figure("a_out_uv", a_output * 1e6),
-        format_figure("a_supply_mv", a_supply * 1e3),
+        format_figure(f"a_out{mode}_uv", a_output * 1e6),
+        format_figure(f"a_supply{mode}_mv", a_supply * 1e3),
     ]
 
 

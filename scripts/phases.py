@@ -18,7 +18,6 @@ HOLD_FAST, HOLD_SLOW = 1e-6, 1e-6  # frozen phases rest this long before an AC r
 SCHEDULES = {
     "settle_fast": [("brief", FAST, 1, BRIEF)] + [("run", FAST, 1, 0)] * 2 + [("long", FAST, 1, 1e-6)],
     "settle_slow": [("brief", SLOW, 0, BRIEF)] + [("run", SLOW, 0, 0)] * 4 + [("long", SLOW, 0, 2e-6)],
-    "psrr": [("brief", FAST, 1, BRIEF)] + [("run", FAST, 1, 0)] * 3 + [("long", FAST, 1, 1.15e-6)],
     "run_fast": [("brief", FAST, 1, BRIEF)] + [("run", FAST, 1, 0)] * 5,
     "function_fast": [("brief", FAST, 1, BRIEF)] + [("run", FAST, 1, 0)] * 10,
     "power": [("brief", FAST, 1, BRIEF)] + [("run", FAST, 1, 0)] * 3 + [("run", SLOW, 0, 0)] * 3,
@@ -36,6 +35,12 @@ MULTI = {
         "fast": [("reset", FAST, 1, 0)] * 5 + [("run", FAST, 1, 0)] * 21 + [("run", SLOW, 0, 0)] * 4,
         "slow": [("reset", SLOW, 0, 0)] + [("run", SLOW, 0, 0)] * 5 + [("run", FAST, 1, 0)] * 4,
         "short": [("brief", FAST, 1, 100e-9)] + [("run", FAST, 1, 0)] * 15,
+    },
+    # Each mode runs three samples and holds P2 of the fourth long enough for the ripple to start in it and
+    # for the fit to take one whole period once the ripple's start has settled.
+    "psrr": {
+        "fast": [("brief", FAST, 1, BRIEF)] + [("run", FAST, 1, 0)] * 3 + [("long", FAST, 1, 1.15e-6)],
+        "slow": [("brief", SLOW, 0, BRIEF)] + [("run", SLOW, 0, 0)] * 3 + [("long", SLOW, 0, 1e-6)],
     },
     "headroom": {
         "fast": [("brief", FAST, 1, BRIEF)] + [("run", FAST, 1, 0)] * 4,

@@ -1,4 +1,4 @@
-.subckt goaz_cmfb VDD VSS OUTP OUTN X1 X2 CMO CMT VCM VBN VBX P1 P1B P2 P2B GAZP GAZN P1EB PR PRB PRE PREB
+.subckt goaz_cmfb VDD VSS OUTP OUTN X1 X2 CMO CMT VCM VBN VBX P1 P1B P2 P2B GAZP GAZN P1EB PR MODE PRE PREB
 * Both loops refresh in P1 and take their references in P2. P2 is the boosted line. The P1 switches sit
 * near VBN and stay plain, except the two on the outputs, which follow the auto-zero bootstraps. At rest CMO - (OUTP + OUTN)/2 = VBX - VCM
 * and CMT - (X1 + X2)/2 = VBN - VBX, so the sinks and the tail run at their design currents when the
@@ -49,8 +49,8 @@ XSX8 RXB2 CMT P1 P1B VDD VSS goaz_tg_sm
 * auto-zero loop turns the tail's output conductance into positive common-mode feedback. These weak
 * switches then hold X1 and X2 near VBX, so the first-stage loop stays negative, and the first-stage
 * gain of a few tens is enough for the auto-zero until PR opens two ticks before P1E.
-XST1 X1 VBX PR PRB VDD VSS goaz_tg_tie
-XST2 X2 VBX PR PRB VDD VSS goaz_tg_tie
+XST1 X1 VBX PR MODE VDD VSS goaz_tg_tie
+XST2 X2 VBX PR MODE VDD VSS goaz_tg_tie
 
 * PRESET
 XSR1 CMO VBX PRE PREB VDD VSS goaz_tg_pre

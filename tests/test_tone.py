@@ -85,6 +85,18 @@ def test_psrr_command(tmp_path, signals, command):
     assert abs(signals.figures(whole.stdout)["psrr_db"] - 60.0) > 0.5
 
 
+def test_psrr_command_names_the_mode(tmp_path, signals, command):
+    psrr_file(signals, tmp_path / "psrr.txt", 20e-6)
+
+    result = command("measure.psrr", "psrr.txt", "--output", "vod", "--supply", "vdd", "--frequency", "1e6",
+                     "--gain", "2", "--from", "5e-6", "--name", "psrr_slow_db", "--mode", "slow")
+    figures = signals.figures(result.stdout)
+
+    assert result.returncode == 0, result.stderr
+    assert set(figures) == {"psrr_slow_db", "a_out_slow_uv", "a_supply_slow_mv"}
+    assert figures["psrr_slow_db"] == pytest.approx(60.0, abs=0.05)
+
+
 def test_psrr_command_without_output_ripple_fails(tmp_path, signals, process):
     psrr_file(signals, tmp_path / "psrr.txt", 0.0, kick=0.0)
 

@@ -236,3 +236,20 @@ With the longer slow-mode pull-ups, the transient that leads to the held amplifi
 With the KLU solver set for every deck, the slow-mode transient of the headroom deck at ss_cold and ff_cold failed dynamic gmin stepping at its operating point and then spent more than ten minutes in true gmin stepping, while every other run of the configuration finished with the same figures as before (CI run of commit 985d147, stopped by hand).
 
 - Fix: the headroom deck sets the sparse solver for itself and reads 90.0 and 84.2 mV at ss_cold and ff_cold (headroom on the drawn core).
+
+## Slow-mode PSRR missed 40 dB
+
+The PSRR bench ran fast mode only. Run in slow mode as well, 6 of 20 samples at tt read below 40 dB, the worst 33.6 dB, against 49.6 dB in fast mode (psrr at tt, extracted core, build/signoff/psrr_tt_base). We measured the sensitivity of the slow-mode figure to the threshold of single devices: with mismatch off, a gate source of 1 mV in series with one device, and the output phasor of a run without ripple subtracted from that of a run with it, so that the settling of the held state does not count (scratch copies of the PSRR deck, schematic core, tt). Weighted by the kit's threshold spread, the first-stage sources XMS1 and XMS2 (2/0.5 in slow mode, 5.9 mV) came first, then the second-stage devices XMP2L, XMNCL and XMN2L, then the nested NMOS inputs XMNA and XMNB.
+
+- The second-stage terms came from the first-stage ties. While PR restores the level shifts, the ties load X1 and X2, and in slow mode the pair's gm is a fifth, so the op-amp's input sat 1.45 mV away from its final offset for each mV of second-stage offset. That difference stays on the level shifts as an imbalance of the nested branches, which turns supply ripple into a differential error. Fix: the tie carries 8 kohm more in slow mode, shorted by a MODE switch in fast mode. The three second-stage sensitivities fell 3.6 to 3.8 times, and on the extracted core the three worst samples at tt read 39.0, 41.3 and 37.4 dB against 33.6, 33.9 and 36.5 dB before (seeds 8, 2 and 16, scratch copies of the deck with a 10 kohm tie).
+- The extracted core reads 50.3 dB with mismatch off, a fixed term on top of the mismatch. Averaging the wiring capacitors of GP1L and GP1R alone took it to 76.5 dB. Their met2 tracks sit on neighbouring levels where they meet at the middle, and see 1.71 and 1.30 fF of VDD. Letting mirrored tracks 0.2 um apart share one level made the two equal (scratch copy of layout/goaz_ota.py, clean in DRC and LVS), and with the slow-mode ties 4 of 80 samples still read below 40 dB, the worst 36.6 dB at ss_cold, 37.4 dB at ff_cold, 39.3 dB at tt and 40.1 dB at ss_hot (psrr at the four corners, that extraction). But the slow-mode loop held at +1 V then read a pole in the right half plane at tt and ff_cold, where pm_amp_slow had held, while either change alone left it at 90.9 and 89.6 deg (ties) or 91.6 and 90.1 deg (tracks). That loop is the marginal low-frequency balance of the note below on the drawn core, so the track change was not kept.
+
+The remaining terms of XMS1 and XMNA fell 2.5 times when GTA and GTB were frozen and 1.5 times when CMT was frozen (20 pF to ground in scratch copies). The first-stage loop sinks the ripple current of the PMOS sources through the tail, and the tail boost adds its own, so a current mismatch between the halves of the pair turns it into a differential error. Moving Cc from 15 to 10 units changed the sensitivities by less than 1 dB, so the loop gain at 1 MHz is not the limit. Attempts that did not close the row, all at tt on the schematic unless named:
+
+- A VDD capacitor of 3 units on GPA and GPB, with CLC and CLD at 4 units to keep the coupling: XMS1 1.0 dB lower.
+- XMS1 and XMS2 as 4/1.0, four times the area at the same W/L: at the VBP level such a device carries 25 to 38% less than 2/0.5 over tt, ss, ff and -40 to 85 C, and an NMOS 8/1.0 2.3 to 3 times more than 4/0.5 (DC sweeps of single devices), so the fifth no longer follows its replica.
+- 2 units from GTA and GTB to VSS and 0.3 pF on CMT: XMS1 and XMNA 5.2 dB lower, but the slew boost ratio at ss_cold fell from 3.10 to 3.02 and the worst settle_fast_fine rose from 57.9 to 64.2 ns (schematic, four corners).
+- The tail boost in fast mode only, with XMT at 8 um: 2.3 dB lower.
+- 0.5 pF on CMT alone, on the extraction with the shared track levels: 38.1 dB at ss_cold and 39.5 dB at ff_cold, 3 of 40 samples below 40 dB.
+
+None of these was kept. The slow-mode fifths carry about 2.2 times the mismatch of the whole devices at the same density, and the power of slow mode leaves no room to run them wider. Note also that the schematic core in slow mode at ss_cold still drifts by up to 3.5 mV/us a microsecond into the held P2, which its PSRR fit reads as ripple (24.0 dB worst), while the extracted core drifts by less than 0.13 mV/us there (the extraction with the shared track levels).
