@@ -6,6 +6,10 @@ goaz differential supply rejection at 1 MHz, held amplification phase, both mode
 .csparam t_stop_fast={t_end_fast-30n}
 .csparam t_stop_slow={t_end_slow-30n}
 
+* KLU, set for every deck in the configuration, did not find the fast-mode operating point of one tt
+* sample of this deck, so it keeps the sparse solver.
+.option sparse
+
 * SUPPLY WITH RIPPLE
 * The ripple starts 100 ns into the long P2 of the fourth sample (one fast tick, or two slow ticks, after
 * P2 rises), once the output has settled. The fit takes the last whole period before P2 falls.

@@ -49,8 +49,16 @@ XSX8 RXB2 CMT P1 P1B VDD VSS goaz_tg_sm
 * auto-zero loop turns the tail's output conductance into positive common-mode feedback. These weak
 * switches then hold X1 and X2 near VBX, so the first-stage loop stays negative, and the first-stage
 * gain of a few tens is enough for the auto-zero until PR opens two ticks before P1E.
-XST1 X1 VBX PR MODE VDD VSS goaz_tg_tie
-XST2 X2 VBX PR MODE VDD VSS goaz_tg_tie
+XST1 X1 VBX PR PRF VDD VSS goaz_tg_tie
+XST2 X2 VBX PR PRF VDD VSS goaz_tg_tie
+
+* FAST-MODE TIE ENABLE
+XNANDN1 prf_n PR nand_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small logic
+XNANDN2 nand_mid MODE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNANDP1 prf_n PR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNANDP2 prf_n MODE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XINVN PRF prf_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives about 40 fF of tie gates
+XINVP PRF prf_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PRESET
 XSR1 CMO VBX PRE PREB VDD VSS goaz_tg_pre

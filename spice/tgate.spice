@@ -182,13 +182,13 @@ XMP A ENB B VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.
 .ends goaz_tg_pre
 
 * WEAK TIE
-* In slow mode the first stage runs at a fifth of its current, so the tie is five times weaker as well.
-* The op-amp's input while PR restores the level shifts then lies as close to its final offset as in
-* fast mode, because any difference is left on the level shifts as an imbalance of the nested branches,
-* which turns supply ripple into a differential error.
-.subckt goaz_tg_tie A B EN MODE VDD VSS
-XMN A EN MID VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 to 5 kohm near 0.7 V over the corners
-XR MID SLOW VSS sky130_fd_pr__res_high_po w=1 l=4.3 $ 2 kohm, so the tie varies less than the switch
-XRS SLOW B VSS sky130_fd_pr__res_high_po w=1 l=23 $ 8 kohm more in slow mode
-XMS SLOW MODE B VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ shorts XRS in fast mode, 0.1 to 0.3 kohm near 0.7 V
+* In slow mode the first stage runs at a fifth of its current, so only a fifth of the tie stays, the
+* branch on EN. The op-amp's input while PR restores the level shifts then lies as close to its final
+* offset as in fast mode, because any difference is left on the level shifts as an imbalance of the
+* nested branches, which turns supply ripple into a differential error. ENF is EN in fast mode only.
+.subckt goaz_tg_tie A B EN ENF VDD VSS
+XMN A EN MID VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ a fifth of 16 um, 0.5 to 5 kohm near 0.7 V over the corners at 16 um
+XR MID B VSS sky130_fd_pr__res_high_po w=1 l=31 $ 10.4 kohm, five times the 2.1 kohm of the whole tie, so the tie varies less than the switch
+XMNF A ENF MIDF VSS sky130_fd_pr__nfet_01v8 w=12.8 l=0.15 nf=2 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ the other four fifths
+XRF MIDF B VSS sky130_fd_pr__res_high_po w=1 l=6.85 $ 2.6 kohm
 .ends goaz_tg_tie

@@ -241,7 +241,7 @@ With the KLU solver set for every deck, the slow-mode transient of the headroom 
 
 The PSRR bench ran fast mode only. Run in slow mode as well, 6 of 20 samples at tt read below 40 dB, the worst 33.6 dB, against 49.6 dB in fast mode (psrr at tt, extracted core, build/signoff/psrr_tt_base). We measured the sensitivity of the slow-mode figure to the threshold of single devices: with mismatch off, a gate source of 1 mV in series with one device, and the output phasor of a run without ripple subtracted from that of a run with it, so that the settling of the held state does not count (scratch copies of the PSRR deck, schematic core, tt). Weighted by the kit's threshold spread, the first-stage sources XMS1 and XMS2 (2/0.5 in slow mode, 5.9 mV) came first, then the second-stage devices XMP2L, XMNCL and XMN2L, then the nested NMOS inputs XMNA and XMNB.
 
-- The second-stage terms came from the first-stage ties. While PR restores the level shifts, the ties load X1 and X2, and in slow mode the pair's gm is a fifth, so the op-amp's input sat 1.45 mV away from its final offset for each mV of second-stage offset. That difference stays on the level shifts as an imbalance of the nested branches, which turns supply ripple into a differential error. Fix: the tie carries 8 kohm more in slow mode, shorted by a MODE switch in fast mode. The three second-stage sensitivities fell 3.6 to 3.8 times, and on the extracted core the three worst samples at tt read 39.0, 41.3 and 37.4 dB against 33.6, 33.9 and 36.5 dB before (seeds 8, 2 and 16, scratch copies of the deck with a 10 kohm tie).
+- The second-stage terms came from the first-stage ties. While PR restores the level shifts, the ties load X1 and X2, and in slow mode the pair's gm is a fifth, so the op-amp's input sat 1.45 mV away from its final offset for each mV of second-stage offset. That difference stays on the level shifts as an imbalance of the nested branches, which turns supply ripple into a differential error. A 10 kohm tie cut the three second-stage sensitivities 3.6 to 3.8 times, and on the extracted core the three worst samples at tt read 39.0, 41.3 and 37.4 dB against 33.6, 33.9 and 36.5 dB before (seeds 8, 2 and 16, scratch copies of the deck). We first added 8 kohm in series, shorted in fast mode by an NMOS on MODE. Near 0.7 V that switch has too little overdrive at ss_cold, so the fast-mode tie grew weaker, and the slew boost ratio, whose disabled run holds PR high, read 2.93 at ss_cold against 3.25 (CI run of fd2e64e). Fix: the tie is two scaled branches, a fifth on PR and four fifths on PR and MODE (the AND of both in goaz_cmfb), so fast mode keeps the tie as it was and slow mode keeps a fifth of it. The slew boost ratio reads 3.20 at ss_cold (slew, extracted core).
 - The extracted core reads 50.3 dB with mismatch off, a fixed term on top of the mismatch. Averaging the wiring capacitors of GP1L and GP1R alone took it to 76.5 dB. Their met2 tracks sit on neighbouring levels where they meet at the middle, and see 1.71 and 1.30 fF of VDD. Letting mirrored tracks 0.2 um apart share one level made the two equal (scratch copy of layout/goaz_ota.py, clean in DRC and LVS), and with the slow-mode ties 4 of 80 samples still read below 40 dB, the worst 36.6 dB at ss_cold, 37.4 dB at ff_cold, 39.3 dB at tt and 40.1 dB at ss_hot (psrr at the four corners, that extraction). But the slow-mode loop held at +1 V then read a pole in the right half plane at tt and ff_cold, where pm_amp_slow had held, while either change alone left it at 90.9 and 89.6 deg (ties) or 91.6 and 90.1 deg (tracks). That loop is the marginal low-frequency balance of the note below on the drawn core, so the track change was not kept.
 
 The remaining terms of XMS1 and XMNA fell 2.5 times when GTA and GTB were frozen and 1.5 times when CMT was frozen (20 pF to ground in scratch copies). The first-stage loop sinks the ripple current of the PMOS sources through the tail, and the tail boost adds its own, so a current mismatch between the halves of the pair turns it into a differential error. Moving Cc from 15 to 10 units changed the sensitivities by less than 1 dB, so the loop gain at 1 MHz is not the limit. Attempts that did not close the row, all at tt on the schematic unless named:
