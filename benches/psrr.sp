@@ -4,7 +4,7 @@ goaz differential supply rejection at 1 MHz, held amplification phase, both mode
 .include fixture.inc
 .include phases/psrr.inc
 .csparam t_stop_fast={t_end_fast-30n}
-.csparam t_stop_slow={t_end_slow-30n}
+.csparam t_stop_slow={t_end_slow-70n}
 
 * KLU, set for every deck in the configuration, did not find the fast-mode operating point of one tt
 * sample of this deck, so it keeps the sparse solver.
@@ -12,7 +12,8 @@ goaz differential supply rejection at 1 MHz, held amplification phase, both mode
 
 * SUPPLY WITH RIPPLE
 * The ripple starts 100 ns into the long P2 of the fourth sample (one fast tick, or two slow ticks, after
-* P2 rises), once the output has settled. The fit takes the last whole period before P2 falls.
+* P2 rises), once the output has settled. P2 falls a tick before the end of the schedule, and each run
+* stops 20 ns before that edge, so the fit of its last whole period lies inside the held P2.
 .param t_ripple={sel_fast*(t_p1_fast_4+200n)+sel_slow*(t_p1_slow_4+600n)}
 vvdd vdd_source 0 dc {vdd} sin({vdd} {ripple} 1meg {t_ripple})
 rvdd vdd_source vdd 0.5
