@@ -133,6 +133,8 @@ DEVICES = {
     "RGP2R": ("nfet", 4, 0.15, 1, ("GP2R", "PRT", "VBP", "VSS")),
     "RGTA": ("nfet", 4, 0.15, 1, ("GTA", "PRT", "VBN", "VSS")),
     "RGTB": ("nfet", 4, 0.15, 1, ("GTB", "PRT", "VBN", "VSS")),
+    "SGTA": ("nfet", 2, 0.15, 1, ("GTA", "MODEC", "VBN", "VSS")),
+    "SGTB": ("nfet", 2, 0.15, 1, ("GTB", "MODEC", "VBN", "VSS")),
 }
 PORTS = "VDD VSS INP INN OUTP OUTN X1 X2 CMO CMT VCM VBN VBP VBPC VBNC TR PRT MODET MODEC".split()
 PROBES = "TAIL D1 D2 PC1A PC1B PC2A PC2B GP1L GP1R GPCL GPCR GP2L GP2R GTA GTB GNA GNB GPA GPB".split()
@@ -146,9 +148,9 @@ SCHEMATIC = [Path(__file__).resolve().parent.parent / "spice" / name for name in
 # from left to right, "CAL/CCL" being a column with CAL next to the transistors and CCL beyond it. The
 # bottom array faces up and the top array faces down.
 ROWS = [
-    ("n", [(2, "MEB MEBF*8 MEB MNB MNBF*8 MNB"), (4, "RGNB RGTB"), (4, "RGPB"), (4, "RGPCL"), (1, "GP1L"),
+    ("n", [(2, "MEB MEBF*8 MEB MNB MNBF*8 MNB"), (4, "RGNB RGTB"), (2, "SGTB"), (4, "RGPB"), (4, "RGPCL"), (1, "GP1L"),
            (4, "RGP1L"), (4, "RGP2L"), (5, "SWN*2"), (4, "RGP2R"), (4, "RGP1R"), (1, "GP1R"), (4, "RGPCR"),
-           (4, "RGPA"), (4, "RGTA RGNA"), (2, "MNA MNAF*8 MNA MEA MEAF*8 MEA")]),
+           (4, "RGPA"), (2, "SGTA"), (4, "RGTA RGNA"), (2, "MNA MNAF*8 MNA MEA MEAF*8 MEA")]),
     ("p", [(0.5, "GU2L"), (4, "SPL"), (5, "SWP*2"), (0.5, "GU1L"), (2, "MDBF*4 MDB MPB MPBF*4"), (2, "MP1 MP1F*4"),
            (2, "- MS1F*2 MS2F*2 -"), (2, "- MS1 MS2 -"), (2, "- MS2F*2 MS1F*2 -"), (2, "MP2F*4 MP2"),
            (2, "MPAF*4 MPA MDA MDAF*4"), (0.5, "GU1R"), (5, "SWP*2"), (4, "SPR"), (0.5, "GU2R")]),

@@ -68,4 +68,11 @@ XRGP2L GP2L PRT VBP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 XRGP2R GP2R PRT VBP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRGTA GTA PRT VBN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRGTB GTB PRT VBN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* SLOW-MODE TAIL HOLD
+* DNA and DNB follow the core inputs' common mode, which moves with the supply in the hold phase, and
+* the tail boost passes it to the tail, where the slow-mode fifths' mismatch turns it into a differential
+* error. Slow mode has time to settle without the boost, so there the tail gates stay at their rest level.
+XSGTA GTA MODEC VBN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ under 10 kohm against the 1.5 Mohm of KTA at 1 MHz, small junction on GTA in fast mode
+XSGTB GTB MODEC VBN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends goaz_nested
