@@ -53,11 +53,8 @@ xpmc1 pmc1d pmc1g pmc1s pmc1b xdut.x1 xdut.vbnc xdut.xota.d1 0 probe_n w=4 l=0.5
 xpmc2 pmc2d pmc2g pmc2s pmc2b xdut.x2 xdut.vbnc xdut.xota.d2 0 probe_n w=4 l=0.5 nf=2
 xpmp1 pmp1d pmp1g pmp1s pmp1b xdut.x1 xdut.xota.gpcl xdut.xota.pc1a vdd probe_p w=2 l=0.5 nf=1
 xpmp2 pmp2d pmp2g pmp2s pmp2b xdut.x2 xdut.xota.gpcr xdut.xota.pc2a vdd probe_p w=2 l=0.5 nf=1
-* The fifth of each PMOS source is two series pairs of fingers. The finger at VDD works in triode and
-* the drain-side finger sets the pair's saturation, so the replica copies the drain-side finger of the
-* pair whose middle is labelled (PS1A, PS2A).
-xpms1 pms1d pms1g pms1s pms1b xdut.xota.pc1a xdut.xota.gp1l xdut.xota.ps1a vdd probe_p w=2 l=0.5 nf=1
-xpms2 pms2d pms2g pms2s pms2b xdut.xota.pc2a xdut.xota.gp1r xdut.xota.ps2a vdd probe_p w=2 l=0.5 nf=1
+xpms1 pms1d pms1g pms1s pms1b xdut.xota.pc1a xdut.xota.gp1l vdd vdd probe_p w=2 l=0.5 nf=1
+xpms2 pms2d pms2g pms2s pms2b xdut.xota.pc2a xdut.xota.gp1r vdd vdd probe_p w=2 l=0.5 nf=1
 xpmp1f pmp1fd pmp1fg pmp1fs pmp1fb xdut.x1 xdut.xota.gpcl xdut.xota.pc1b vdd probe_p w=8 l=0.5 nf=4
 xpmp2f pmp2fd pmp2fg pmp2fs pmp2fb xdut.x2 xdut.xota.gpcr xdut.xota.pc2b vdd probe_p w=8 l=0.5 nf=4
 xpms1f pms1fd pms1fg pms1fs pms1fb xdut.xota.pc1b xdut.xota.gp1l vdd vdd probe_p w=8 l=0.5 nf=4

@@ -36,15 +36,9 @@ DEVICES = {
     "SC2": ("nfet", 8, 0.15, 2, ("D2F", "MODET", "D2", "VSS")),
 
     # PMOS SOURCES AND CASCODES
-    "MS1A": ("pfet", 2, 0.5, 1, ("PS1A", "GP1L", "VDD", "VDD")),
-    "MS1B": ("pfet", 2, 0.5, 1, ("PC1A", "GP1L", "PS1A", "VDD")),
-    "MS1C": ("pfet", 2, 0.5, 1, ("PS1B", "GP1L", "VDD", "VDD")),
-    "MS1D": ("pfet", 2, 0.5, 1, ("PC1A", "GP1L", "PS1B", "VDD")),
+    "MS1": ("pfet", 2, 0.5, 1, ("PC1A", "GP1L", "VDD", "VDD")),
     "MS1F": ("pfet", 8, 0.5, 4, ("PC1B", "GP1LF", "VDD", "VDD")),
-    "MS2A": ("pfet", 2, 0.5, 1, ("PS2A", "GP1R", "VDD", "VDD")),
-    "MS2B": ("pfet", 2, 0.5, 1, ("PC2A", "GP1R", "PS2A", "VDD")),
-    "MS2C": ("pfet", 2, 0.5, 1, ("PS2B", "GP1R", "VDD", "VDD")),
-    "MS2D": ("pfet", 2, 0.5, 1, ("PC2A", "GP1R", "PS2B", "VDD")),
+    "MS2": ("pfet", 2, 0.5, 1, ("PC2A", "GP1R", "VDD", "VDD")),
     "MS2F": ("pfet", 8, 0.5, 4, ("PC2B", "GP1RF", "VDD", "VDD")),
     "MP1": ("pfet", 2, 0.5, 1, ("X1", "GPCL", "PC1A", "VDD")),
     "MP1F": ("pfet", 8, 0.5, 4, ("X1", "GPCL", "PC1B", "VDD")),
@@ -143,7 +137,7 @@ DEVICES = {
     "SGTB": ("nfet", 2, 0.15, 1, ("GTB", "MODEC", "VBN", "VSS")),
 }
 PORTS = "VDD VSS INP INN OUTP OUTN X1 X2 CMO CMT VCM VBN VBP VBPC VBNC TR PRT MODET MODEC".split()
-PROBES = "TAIL D1 D2 PC1A PC1B PC2A PC2B PS1A PS2A GP1L GP1R GPCL GPCR GP2L GP2R GTA GTB GNA GNB GPA GPB".split()
+PROBES = "TAIL D1 D2 PC1A PC1B PC2A PC2B GP1L GP1R GPCL GPCR GP2L GP2R GTA GTB GNA GNB GPA GPB".split()
 SCHEMATIC = [Path(__file__).resolve().parent.parent / "spice" / name for name in ("ota.spice", "nested.spice")]
 
 # PLACEMENT PLAN
@@ -158,7 +152,7 @@ ROWS = [
            (4, "RGP1L"), (4, "RGP2L"), (5, "SWN*2"), (4, "RGP2R"), (4, "RGP1R"), (1, "GP1R"), (4, "RGPCR"),
            (4, "RGPA"), (2, "SGTA"), (4, "RGTA RGNA"), (2, "MNA MNAF*8 MNA MEA MEAF*8 MEA")]),
     ("p", [(0.5, "GU2L"), (4, "SPL"), (5, "SWP*2"), (0.5, "GU1L"), (2, "MDBF*4 MDB MPB MPBF*4"), (2, "MP1 MP1F*4"),
-           (2, "- MS1F*2 MS2F*2 -"), (2, "- MS1A MS1B MS1D MS1C MS2C MS2D MS2B MS2A -"), (2, "- MS2F*2 MS1F*2 -"), (2, "MP2F*4 MP2"),
+           (2, "- MS1F*2 MS2F*2 -"), (2, "- MS1 MS2 -"), (2, "- MS2F*2 MS1F*2 -"), (2, "MP2F*4 MP2"),
            (2, "MPAF*4 MPA MDA MDAF*4"), (0.5, "GU1R"), (5, "SWP*2"), (4, "SPR"), (0.5, "GU2R")]),
     ("n", [(2, "MT MTF*4 MTBF*4 MTB"), (4, "SC1*2"), (2, "MC1 MC1F*8 MC1"), (7, "MF"),
            (7, "- ML1*6 M1*2 M2*4 M1*2 ML2*6 -"), (4, "SW1*2"), (2, "MC2 MC2F*8 MC2"), (4, "SC2*2"),
@@ -173,7 +167,7 @@ CAPS_BOTTOM = "K1L/K1L KCL/KCL KTB/KTB CLB/CLB CLD K2R/K2R K2L/K2L CLC CLA/CLA K
 CAPS_TOP = "CAL/CCL/CCL/CCL*5 CBN/CBN CAR/CCR/CCR/CCR*5"
 
 # Nets that face each other across the middle, routed as pairs
-MIRROR = """X1/X2 D1/D2 D1F/D2F PC1A/PC2A PC1B/PC2B PS1A/PS2A PS1B/PS2B GP1L/GP1R GP1LF/GP1RF GPCL/GPCR GP2L/GP2R GP2LF/GP2RF OUTP/OUTN
+MIRROR = """X1/X2 D1/D2 D1F/D2F PC1A/PC2A PC1B/PC2B GP1L/GP1R GP1LF/GP1RF GPCL/GPCR GP2L/GP2R GP2LF/GP2RF OUTP/OUTN
     ZL1/ZR1 ZL2/ZR2 INP/INN GNA/GNB GPA/GPB DPA/DPB DNA/DNB GTA/GTB"""
 
 # A gate restored only while PR is high takes up at DC whatever couples onto it, so a wire of the

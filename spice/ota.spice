@@ -25,21 +25,9 @@ XMC2F X2 VBNC D2F VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=8 ad=2.61 as=2.61 pd
 XSC2 D2F MODET D2 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
 
 * PMOS SOURCES
-* In slow mode the fifths alone carry the first stage, and their threshold mismatch turns the ripple of
-* the hold phase into a differential error. Each fifth is therefore two series pairs of 2/0.5 fingers in
-* parallel: four times the gate area, half the mismatch, and 0.92 to 0.94 of the current of one 2/0.5 at
-* the same gate over tt, ss, ff and -40 to 85 C (DC runs of single devices), as every finger keeps the
-* length of the replica. The finger at VDD of each pair works in triode, and its partner sets the
-* pair's saturation.
-XMS1A PS1A GP1L VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA at 2 uA/um, the VBP density, with the F part
-XMS1B PC1A GP1L PS1A VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS1C PS1B GP1L VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS1D PC1A GP1L PS1B VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS1 PC1A GP1L VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA at 2 uA/um, the VBP density
 XMS1F PC1B GP1LF VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=4 ad=1.45 as=1.45 pd=11.45 ps=11.45
-XMS2A PS2A GP1R VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS2B PC2A GP1R PS2A VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS2C PS2B GP1R VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS2D PC2A GP1R PS2B VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS2 PC2A GP1R VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS2F PC2B GP1RF VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=4 ad=1.45 as=1.45 pd=11.45 ps=11.45
 
 * PMOS CASCODES
