@@ -251,9 +251,9 @@ Results name their run. "tt" results come from ``signoff sim`` of the schematic 
        crossing is taken, both tested on known transfer functions.
      - tests/test_loop.py
      - met; a loop that the rule refuses prints a margin of nan for its own row only, so the other margins
-       of the bench stand. CI (5db8729) and loop_fast at ss_hot after it: the rule refuses the slow-mode
+       of the bench stand. CI (5db8729) and loop_fast at ss_hot after it: the rule refused the slow-mode
        loops at +1 and -1 V of output at ss_cold and ss_hot (an open-loop pole in the right half plane)
-       and the fast first-stage common-mode loop at ss_hot, pending
+       and the fast first-stage common-mode loop at ss_hot; on 61da72b every loop gives a figure
    * - RV-4
      - Mid-rail gates read 22 to 626 kohm at ss_cold.
      - serious
@@ -391,9 +391,9 @@ Results name their run. "tt" results come from ``signoff sim`` of the schematic 
      - loop, gain and headroom benches
      - loop_fast at ss_hot on 985d147; headroom at ss_cold and ff_cold on 892c003
    * - N9
-     - Slow-mode PSRR at 1 MHz read 33.6 dB, through ties too strong for slow mode, uneven VDD coupling of
-       GP1L and GP1R, and source mismatch.
+     - Slow-mode PSRR read 33.6 dB; the tail boost carried supply ripple and the slow-mode fifths' mismatch
+       made it differential.
      - serious
-     - Weaker slow-mode ties. The track and mismatch terms stay open.
-     - psrr (psrr_slow_db)
-     - pending
+     - Weaker slow-mode ties; slow mode holds the tail-boost gates.
+     - psrr_slow_db
+     - 61da72b: 39.5 dB, 2 of 80 short, pending

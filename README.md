@@ -11,7 +11,8 @@ nulling resistors, plus a nested class-AB feedforward block after A. Pena Perez 
 "Performance Enhanced Op-Amp for 65nm CMOS Technologies and Below", Proc. IEEE ISCAS 2012, Section III.A.
 Its class-AB outputs reach the first-stage PMOS sources, the PMOS cascode gates, the second-stage PMOS
 and the tail through coupling capacitors and boost the current into the compensation capacitors
-during slewing.
+during slewing. In slow mode the tail gates stay at their rest level, so the boost reaches the PMOS side
+alone.
 
 ```
               P1             P1E (opens first)
@@ -67,45 +68,46 @@ the schematic, outside CI: the gain stays within 1.99 to 2.01 for an input commo
 
 ## Results
 
-The figures below come from the CI run of commit 892c003 on a clean clone (2026-12-26), which runs
+The figures below come from `make signoff` on the tree of commit 61da72b (2026-12-26), which runs
 `signoff run signoff/goaz.toml` and `signoff run signoff/goaz_ota.toml` side by side, with the op-amp core
 extracted from its layout and every other block from its schematic, at tt, ss_cold, ss_hot and ff_cold,
 and with 20 fixed-seed mismatch samples at each corner for offset and PSRR. The phase generator is not
 built, so the benches clock goaz_stage from the bench and the power rows leave out the logic. The worst
-figure is over every corner, level and sample. That run took 1552 s of wall time on 8 cores.
+figure is over every corner, level and sample. That run took 1858 s of wall time on 8 cores.
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
-| Closed-loop gain | 1.99 to 2.01 | 2.0005 to 2.0076 | 2.0076 (tt), least 1.9997 (ff_cold) | met |
+| Closed-loop gain | 1.99 to 2.01 | 2.0005 to 2.0077 | 2.0077 (tt), least 1.9997 (ff_cold) | met |
 | Start-up to valid samples | at most 5 us | 1.14 us fast, 1.90 us slow | 1.90 us (ss_hot) | met |
-| Settling to 0.1%, fast mode | at most 80 ns | 31.6 ns | 50.3 ns (ss_cold) | met |
-| Settling to 0.1%, slow mode | at most 400 ns | 121 ns | 301 ns (ss_hot) | met |
-| Op-amp DC gain, 1 V output range, both modes | at least 72 dB | 89.4 dB | 89.3 dB (ss_hot) | met |
-| Op-amp DC gain, drawn core alone (goaz_ota.toml) | at least 72 dB | 89.4 dB | 89.3 dB (ss_hot) | met, SIGNOFF PASS |
-| Phase margin, amplification, fast | at least 55 deg | 82.8 deg | 81.5 deg (ff_cold) | met |
-| Phase margin, auto-zero, fast | at least 45 deg | 48.0 deg | 45.9 deg (ff_cold) | met |
+| Settling to 0.1%, fast mode | at most 80 ns | 31.7 ns | 50.4 ns (ss_cold) | met |
+| Settling to 0.1%, slow mode | at most 400 ns | 136 ns | 199 ns (ss_hot) | met |
+| Op-amp DC gain, 1 V output range, both modes | at least 72 dB | 89.9 dB | 89.6 dB (ss_hot) | met |
+| Op-amp DC gain, drawn core alone (goaz_ota.toml) | at least 72 dB | 89.9 dB | 89.6 dB (ss_hot) | met, SIGNOFF PASS |
+| Phase margin, amplification, fast | at least 55 deg | 82.9 deg | 81.5 deg (ff_cold) | met |
+| Phase margin, auto-zero, fast | at least 45 deg | 48.1 deg | 46.0 deg (ff_cold) | met |
 | Phase margin, common mode, fast | at least 45 deg | 94.8 deg | 87.4 deg (ss_hot) | met |
-| Phase margin, amplification, slow | at least 55 deg | 91.6 deg | 90.1 deg (ff_cold) | no figure at ss_cold, ss_hot |
-| Phase margin, auto-zero, slow | at least 45 deg | 58.5 deg | 56.5 deg (ff_cold) | met |
-| Phase margin, common mode, slow | at least 45 deg | 89.0 deg | 85.4 deg (ss_hot) | met |
-| Offset after auto-zero, 20 samples a corner | at most 1 mV | | 0.611 mV (tt) | met |
-| PSRR at 1 MHz, hold, 20 samples a corner | at least 40 dB | | 47.9 dB (ss_cold) | met |
-| Power, fast mode, tt | at most 1.2 mW | 0.882 mW | | met |
+| Phase margin, amplification, slow | at least 55 deg | 91.0 deg | 89.8 deg (ff_cold) | met |
+| Phase margin, auto-zero, slow | at least 45 deg | 58.1 deg | 55.8 deg (ff_cold) | met |
+| Phase margin, common mode, slow | at least 45 deg | 92.1 deg | 88.1 deg (ss_hot) | met |
+| Offset after auto-zero, 20 samples a corner | at most 1 mV | | 0.713 mV (tt) | met |
+| PSRR at 1 MHz, hold, fast mode, 20 samples a corner | at least 40 dB | | 44.3 dB (ff_cold) | met |
+| PSRR at 1 MHz, hold, slow mode, 20 samples a corner | at least 40 dB | | 39.5 dB (ff_cold), 2 of 80 samples below 40 dB | missed |
+| Power, fast mode, tt | at most 1.2 mW | 0.881 mW | | met |
 | Power, slow mode, tt | at most 0.3 mW | 0.254 mW | | met |
-| Settling to 0.01%, fast (stretch) | at most 80 ns | 50.8 ns | 63.9 ns (ss_hot) | met |
-| Slew boost ratio (stretch) | at least 3 | 3.95 | 3.25 (ss_cold) | met |
+| Settling to 0.01%, fast (stretch) | at most 80 ns | 49.8 ns | 64.0 ns (ss_hot) | met |
+| Slew boost ratio (stretch) | at least 3 | 3.95 | 3.20 (ss_cold) | met |
 | Recovery after a plus or minus 1 V sample (project) | at most 2 samples | 1 | 1 | met |
 | Start-up after a 100 ns reset (project) | at most 2.5 us | 1.04 us | 1.44 us (ss_cold) | met |
-| First-stage headroom, both modes (project) | at least 50 mV | 85.3 mV | 63.2 mV (ss_hot) | met |
+| First-stage headroom, both modes (project) | at least 50 mV | 96.0 mV | 64.7 mV (ss_hot) | met |
 | Oxide stress of boosted devices over VDD (project) | at most 0 V | 0.086 V | 0.086 V (tt) | missed |
 | Switch resistance, signal gates (project) | at most 2 kohm | 166 to 256 ohm | 901 ohm (input, ss_cold) | met |
 | Switch resistance, small CMFB gates (project) | at most 20 kohm | 1.28 kohm | 7.04 kohm (ss_cold) | met |
 | Model, logic and flow rows | | | | not built |
 
-"No figure" means that the loop measurement refused a loop whose phase where its gain peaks lies more
-than 60 deg from that of negative feedback (signoff/pending gives the loop and its reading). The drawn core
-is clean in Magic and KLayout DRC, matches its schematic in netgen LVS and takes 6735.3 um2. Each bench's
-run time is in doc/bench_times.md, and the crossings of the ranges beyond CI are in doc/crossings.md.
+The missed rows stand in signoff/pending with their figures. The drawn core is clean in Magic and KLayout
+DRC, matches its schematic in netgen LVS and takes 6778.2 um2. Each bench's run time is in
+doc/bench_times.md, and the crossings of the ranges beyond CI are in doc/crossings.md; both come from
+runs of earlier commits, which they name.
 
 ## Commands
 

@@ -1,7 +1,7 @@
 # goaz datasheet
 
 goaz is a fully differential switched-capacitor gain-of-two stage with input offset storage, on SKY130,
-clocked at 5 MS/s (fast mode) or 1 MS/s (slow mode). The op-amp core is drawn (6735.3 um2, 78.0 x 86.35 um)
+clocked at 5 MS/s (fast mode) or 1 MS/s (slow mode). The op-amp core is drawn (6778.2 um2, 78.0 x 86.9 um)
 and its figures come from its extraction, with the other blocks from their schematics. Each names its run.
 
 ## Operating conditions
@@ -17,25 +17,27 @@ and its figures come from its extraction, with the other blocks from their schem
 
 ## Results at the typical corner
 
-From the CI run of commit 892c003 on a clean clone (2026-12-26), extracted core, tt (1.8 V, 27 C). The
+From `make signoff` on the tree of commit 61da72b (2026-12-26), extracted core, tt (1.8 V, 27 C). The
 other corners are in the README.
 
 | Figure | Value | Limit |
 |---|---|---|
-| Closed-loop gain | 2.0005 to 2.0076 | 1.99 to 2.01 |
-| Settling to 0.1%, 1 V differential step, fast mode | 31.6 ns | 80 ns |
-| Settling to 0.01%, fast mode | 50.8 ns | 80 ns (stretch) |
-| Settling to 0.1%, slow mode | 121 ns | 400 ns |
-| Op-amp DC gain, outputs at -0.5, 0 and +0.5 V, fast / slow | 89.4 / 103.5 dB | 72 dB |
-| Phase margin, amplification / auto-zero / common mode, fast | 82.8 / 48.0 / 94.8 deg | 55 / 45 / 45 deg |
-| Phase margin, amplification / auto-zero / common mode, slow | 91.6 / 58.5 / 89.0 deg | 55 / 45 / 45 deg |
+| Closed-loop gain | 2.0005 to 2.0077 | 1.99 to 2.01 |
+| Settling to 0.1%, 1 V differential step, fast mode | 31.7 ns | 80 ns |
+| Settling to 0.01%, fast mode | 49.8 ns | 80 ns (stretch) |
+| Settling to 0.1%, slow mode | 136 ns | 400 ns |
+| Op-amp DC gain, outputs at -0.5, 0 and +0.5 V, fast / slow | 89.9 / 101.8 dB | 72 dB |
+| Phase margin, amplification / auto-zero / common mode, fast | 82.9 / 48.1 / 94.8 deg | 55 / 45 / 45 deg |
+| Phase margin, amplification / auto-zero / common mode, slow | 91.0 / 58.1 / 92.1 deg | 55 / 45 / 45 deg |
 | Feedback factor in P2 | 0.417 | |
 | Start-up from the supply ramp, fast / slow first | 1.14 / 1.90 us | 5 us |
-| Power, fast / slow mode, without the phase generator | 0.882 / 0.254 mW | 1.2 / 0.3 mW |
+| Power, fast / slow mode, without the phase generator | 0.881 / 0.254 mW | 1.2 / 0.3 mW |
 | Slew boost ratio | 3.95 | 3 (stretch) |
 
-Over the 20 mismatch samples of each corner, the offset after auto-zero is at most 0.611 mV (tt) and
-the PSRR at 1 MHz at least 47.9 dB (ss_cold).
+Over the 20 mismatch samples of each corner, the offset after auto-zero is at most 0.713 mV (tt). The
+PSRR at 1 MHz in the hold phase is at least 44.3 dB in fast mode (ff_cold). In slow mode it misses its
+40 dB: 39.5 dB at ff_cold and 39.8 dB at ss_cold, in the same sample, and at least 40.3 dB at tt and
+42.0 dB at ss_hot.
 
 ## Not reported yet
 

@@ -217,7 +217,9 @@ At ss_cold and ss_hot the differential loop of the amplification phase held at +
 - Freezing GP2R alone, GNA and GNB, or DPA and DPB (1 F to ground in a scratch copy) removes the pole. Freezing the output CMFB, the first-stage CMFB, the tail boost, the cascode bias or VBX does not. The path therefore runs from the input common mode through the class-AB level shifts and the PMOS branches to the output PMOS on the OUTN side.
 - Three changes, each made in a copy of the extracted netlist, left the shape in place at ss_cold: one XK2 unit removed on each side (DPA to GP2L, DPB to GP2R), 95.1 dB and 171.7 deg at 10 Hz; both XK2 units removed, 94.9 dB and 172.4 deg; the link capacitors CAL and CAR at four units instead of five, 97.6 dB and 168.2 deg.
 
-The pole sits near 300 Hz, a time constant of about 0.5 ms against a 1 us sample, and the held transient of the same state settles, so we read it as a property of the linearised held state rather than of the clocked stage. It is not mended yet, and pm_amp_slow, pm_az_slow and pm_cm_slow stay without a figure at ss_cold and ss_hot. A lower saturation voltage for XMP2L and XMP2R, with its replica, is the next thing to try.
+The pole sits near 300 Hz, a time constant of about 0.5 ms against a 1 us sample, and the held transient of the same state settles, so we read it as a property of the linearised held state rather than of the clocked stage.
+
+- Fix: since slow mode ties the tail-boost gates to VBN (the slow-mode PSRR note below), the slow-mode loops at +1 and -1 V give a margin at every corner, 89.8 deg at ff_cold to 97.8 deg at ss_cold (make signoff on the tree of 61da72b). The frozen tail boost of the copy above had left the pole in place, and why the tie removes it was not analysed.
 
 ## The slow-mode pull-ups tied the floating PMOS gates in fast mode
 
@@ -253,3 +255,11 @@ The remaining terms of XMS1 and XMNA fell 2.5 times when GTA and GTB were frozen
 - 0.5 pF on CMT alone, on the extraction with the shared track levels: 38.1 dB at ss_cold and 39.5 dB at ff_cold, 3 of 40 samples below 40 dB.
 
 None of these was kept. The slow-mode fifths carry about 2.2 times the mismatch of the whole devices at the same density, and the power of slow mode leaves no room to run them wider. Note also that the schematic core in slow mode at ss_cold still drifts by up to 3.5 mV/us a microsecond into the held P2, which its PSRR fit reads as ripple (24.0 dB worst), while the extracted core drifts by less than 0.13 mV/us there (the extraction with the shared track levels).
+
+
+The deck's slow run stopped 20 ns after P2 fell, so its fit took in the falling edge. It now stops 20 ns before, and the design with the fifth-strength ties read 36.9 dB at tt, 3 of 20 samples below 40 dB (signoff sim of psrr at tt, extracted core). Single nodes of the worst tt sample were then frozen in turn (20 pF to a rail in scratch copies of the slow run, extracted core). In the hold phase the core inputs' common mode moves by 0.21 of the supply ripple and GPA and GPB follow it, so the source-gate voltage of XMPA and XMPB carries 0.66 of the ripple, which DNA and DNB pass through KTA and KTB to the tail-boost gates. Freezing GTA and GTB took that sample from 37.5 to 43.2 dB, GPA and GPB to 42.2 dB, CMT to 40.2 dB and GP2L and GP2R to 38.9 dB, while holding GP1L and GP1R, DPA and DPB, or GNA and GNB to a rail made it worse (32.7, 32.0 and 30.4 dB).
+
+- Fix: XSGTA and XSGTB tie GTA and GTB to VBN in slow mode, where settling has room without the tail boost. Slow-mode PSRR reads 40.3 dB at tt, 39.8 dB at ss_cold, 42.0 dB at ss_hot and 39.5 dB at ff_cold, all in sample 11, with the next sample at 42.3 dB (ff_cold), so 2 of 80 samples stay below 40 dB. Fast mode reads 44.3 dB (ff_cold), slow-mode settling 136 ns at tt and 199 ns at ss_hot (make signoff on the tree of 61da72b).
+- Not kept: 0.5 pF from CMT to VSS in slow mode, its lower plate on an NMOS switch that opens in fast mode. On sample 11 at ff_cold 0.25, 0.5 and 1 pF read 42.1, 43.0 and 43.2 dB (scratch copies), and the whole configuration read 42.6 dB worst, but start-up after the mode change gave no valid sample at ss_cold and ss_hot, and the slow-mode held states at ss_hot gave no figure for pm_amp_slow and pm_cm_slow (signoff run of goaz.toml with the capacitor). Why was not analysed.
+- Not kept: 159 and 318 fF from GP2L and GP2R to VDD, ideal capacitors standing in for a slow-mode switched pair in the drawn core: sample 11 read 41.1 and 41.6 dB at tt and 40.5 and 41.1 dB at ss_cold, against 40.3 and 39.8 dB (scratch copies), too little for the two capacitors and switches it would add to the core.
+- Not kept: with the tail hold, the sensitivity of each device was measured again (1 mV gate source, mismatch off, the output phasor of a run without ripple subtracted, scratch copies of the slow run at tt on the drawn core) and weighted by the kit's threshold spread of each slow-mode fifth. XMS1 and XMS2 came first at 58 dB each, 13 dB ahead of XMNA, XMNB and the second-stage devices. A 106 fF VDD capacitor on GP1L and GP1R left their sensitivity where it was, while freezing GP2L and GP2R cut it by 7.4 dB. Each fifth of XMS1 and XMS2 then became two series pairs of 2/0.5 fingers in parallel, four times the gate area at the finger length of the replica, which carry 0.92 to 0.94 of the current of one 2/0.5 at the same gate over tt, ss, ff and -40 to 85 C (DC runs of single devices). Slow-mode PSRR read at least 48.0 dB over the 80 samples, fast mode 45.6 dB and the headroom 60.2 mV (ss_hot), but the slow-mode loop held at +1 V then peaked near 20 Hz with its phase at 162.5 deg at tt and 172.6 deg at ff_cold, so pm_amp_slow had no figure there (make signoff on the tree of 5dad76c). That is the low-frequency balance of the note on the right-half-plane pole; what in the stacked sources tips it was not analysed.

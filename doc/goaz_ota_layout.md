@@ -15,7 +15,7 @@ Seven transistor and resistor rows sit between two arrays of 5 um x 5 um cap_mim
 | Row 4, NMOS | second-stage sinks, SW2, the GP2L and GP2R switches, and SNL and SNR at the ends with ten 4 um fingers each |
 | Row 3, NMOS | tail halves, cascodes, input pair with XML1 and XML2 and the follower XMF |
 | Row 2, PMOS | first-stage sources and cascodes, nested PMOS, SWP, SPL, SPR, the pull-ups |
-| Row 1, NMOS | nested NMOS, SWN, the twelve restore switches as single 4 um fingers, the GP1L and GP1R switches beside RGP1L and RGP1R |
+| Row 1, NMOS | nested NMOS, SWN, the twelve restore switches as single 4 um fingers, the GP1L and GP1R switches beside RGP1L and RGP1R, the slow-mode tail holds SGTA and SGTB as single 2 um fingers beside RGTA and RGTB |
 | Bottom array | nested coupling and level-shift capacitors, one device a column |
 
 The matched groups are drawn as follows:
@@ -36,31 +36,31 @@ The figures are those of the drawing committed with this version of the note.
 |---|---|---|
 | DRC, Magic and KLayout (one thread) | `signoff run signoff/goaz_ota.toml --only drc,lvs,pex` | no errors |
 | LVS | same run | match |
-| Area | same run | 6735 um2 (78.0 um x 86.35 um) |
-| Wiring, all nets | same run | 956 fF |
+| Area | same run | 6778 um2 (78.0 um x 86.9 um) |
+| Wiring, all nets | same run | 967 fF |
 
 The wiring capacitance of a net below is the sum of every extracted wiring capacitor on it, to VSS and to other nets, from `signoff extract signoff/goaz_ota.toml goaz_ota`.
 
 | L net | fF | R net | fF | R over L |
 |---|---|---|---|---|
-| X1 | 44.5 | X2 | 45.8 | +2.9% |
-| OUTP | 81.1 | OUTN | 81.3 | +0.2% |
-| INP | 22.0 | INN | 22.6 | +2.7% |
+| X1 | 44.5 | X2 | 45.8 | +2.8% |
+| OUTP | 81.1 | OUTN | 81.3 | +0.3% |
+| INP | 22.2 | INN | 22.8 | +2.5% |
 | D1 | 21.1 | D2 | 20.4 | -3.3% |
-| GP2L | 41.3 | GP2R | 40.8 | -1.2% |
-| GP1L | 22.3 | GP1R | 23.1 | +3.6% |
-| GPCL | 22.9 | GPCR | 22.7 | -0.9% |
-| PC1A | 7.8 | PC2A | 7.8 | 0% |
-| PC1B | 7.9 | PC2B | 7.8 | -1.3% |
-| ZL1 | 16.1 | ZR1 | 16.4 | +1.9% |
-| ZL2 | 68.1 | ZR2 | 68.9 | +1.2% |
-| GNB | 14.6 | GNA | 14.5 | -0.7% |
-| GPB | 10.7 | GPA | 10.6 | -0.9% |
-| GTB | 16.8 | GTA | 16.8 | 0% |
+| GP2L | 41.4 | GP2R | 41.1 | -0.7% |
+| GP1L | 22.6 | GP1R | 23.5 | +3.9% |
+| GPCL | 22.7 | GPCR | 22.6 | -0.5% |
+| PC1A | 7.7 | PC2A | 7.7 | +0.2% |
+| PC1B | 8.0 | PC2B | 7.8 | -3.2% |
+| ZL1 | 16.1 | ZR1 | 16.5 | +2.3% |
+| ZL2 | 67.6 | ZR2 | 68.4 | +1.2% |
+| GNB | 14.5 | GNA | 14.4 | -0.1% |
+| GPB | 10.8 | GPA | 10.9 | +1.0% |
+| GTB | 17.6 | GTA | 17.5 | -0.4% |
 
 TAIL carries 54.5 fF. PC1B and PC2B differ because the common-centroid sources cross their wires, and D1 and D2 differ for the same reason in the pair. ZL1 and ZL2 share the eleven source and drain columns of SNL, and ZR1 and ZR2 those of SNR.
 
-The extracted netlist is flat. The inner nets labelled in the top cell keep their names in lower case (tail, d1, d2, pc1a, pc1b, pc2a, pc2b, gp1l, gp1r, gpcl, gpcr, gp2l, gp2r, gta, gtb, gna, gnb, gpa, gpb), and the nets inside goaz_nested become xnest_dpa and so on. Every finger is a device of its own at w/nf, and the shorted dummies stay in the netlist as devices. The netlist holds 57 nets, 347 transistor fingers (8 of them dummies), 5 resistors, 64 MIM units and 790 wiring capacitors.
+The extracted netlist is flat. The inner nets labelled in the top cell keep their names in lower case (tail, d1, d2, pc1a, pc1b, pc2a, pc2b, gp1l, gp1r, gpcl, gpcr, gp2l, gp2r, gta, gtb, gna, gnb, gpa, gpb), and the nets inside goaz_nested become xnest_dpa and so on. Every finger is a device of its own at w/nf, and the shorted dummies stay in the netlist as devices. The netlist holds 57 nets, 349 transistor fingers (8 of them dummies), 5 resistors, 64 MIM units and 797 wiring capacitors.
 
 ## Following a schematic change
 
