@@ -1,5 +1,7 @@
 goaz closed-loop gain across the input range, fast mode
 .param vdd=1.8 vcm=0.9 iref=10u
+* Input common mode vcm+vic and source impedance rin of each input; signoff sim --at moves them
+.param vic=0 rin=100
 .include ../spice/stage.spice
 .include fixture.inc
 .include phases/function_fast.inc
@@ -11,8 +13,11 @@ vvdd vdd_source 0 dc {vdd}
 rvdd vdd_source vdd 0.5
 
 * INPUTS
-rinp inp_source inp 100
-rinn inn_source inn 100
+* The sources of the phase file swing about VCM; vic lifts both.
+vicp inp_level inp_source dc {vic}
+rinp inp_level inp {rin}
+vicn inn_level inn_source dc {vic}
+rinn inn_level inn {rin}
 
 xdut vdd 0 inp inn outp outn vcm iref p1 p1e p2 p1b p2b pr pre mode outp outn cmt cmt goaz_stage
 

@@ -1,5 +1,7 @@
 goaz input-referred offset after auto-zero, fast mode
 .param vdd=1.8 vcm=0.9 iref=10u
+* Input common mode vcm+vic and source impedance rin of each input; signoff sim --at moves them
+.param vic=0 rin=100
 .include ../spice/stage.spice
 .include fixture.inc
 .include phases/run_fast.inc
@@ -11,11 +13,11 @@ goaz input-referred offset after auto-zero, fast mode
 vvdd vdd_source 0 dc {vdd}
 rvdd vdd_source vdd 0.5
 
-* INPUTS AT VCM
-vinp inp_source 0 dc {vcm}
-rinp inp_source inp 100
-vinn inn_source 0 dc {vcm}
-rinn inn_source inn 100
+* INPUTS AT THE SAME LEVEL
+vinp inp_source 0 dc {vcm+vic}
+rinp inp_source inp {rin}
+vinn inn_source 0 dc {vcm+vic}
+rinn inn_source inn {rin}
 
 xdut vdd 0 inp inn outp outn vcm iref p1 p1e p2 p1b p2b pr pre mode outp outn cmt cmt goaz_stage
 

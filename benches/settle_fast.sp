@@ -1,5 +1,7 @@
 goaz settling to 0.1 percent, fast mode
 .param vdd=1.8 vcm=0.9 iref=10u vin=0.5
+* Input common mode vcm+vic and source impedance rin of each input; signoff sim --at moves them
+.param vic=0 rin=100
 .include ../spice/stage.spice
 .include fixture.inc
 .include phases/settle_fast.inc
@@ -13,10 +15,10 @@ vvdd vdd_source 0 dc {vdd}
 rvdd vdd_source vdd 0.5
 
 * INPUT STEP
-vinp inp_source 0 dc {vcm+vin/2}
-rinp inp_source inp 100
-vinn inn_source 0 dc {vcm-vin/2}
-rinn inn_source inn 100
+vinp inp_source 0 dc {vcm+vic+vin/2}
+rinp inp_source inp {rin}
+vinn inn_source 0 dc {vcm+vic-vin/2}
+rinn inn_source inn {rin}
 
 xdut vdd 0 inp inn outp outn vcm iref p1 p1e p2 p1b p2b pr pre mode outp outn cmt cmt goaz_stage
 
