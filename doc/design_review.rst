@@ -397,3 +397,9 @@ Results name their run. "tt" results come from ``signoff sim`` of the schematic 
      - Weaker slow-mode ties; slow mode holds the tail-boost gates.
      - psrr_slow_db
      - 61da72b: 39.5 dB, 2 of 80 short, pending
+   * - N10
+     - Ports claimed VCM within 0.1 V; VCM + 0.1 V fails settling at ss_cold and ss_hot.
+     - minor
+     - Range narrowed to VCM - 0.1 to + 0.05 V; phase edges, 2 kohm settling stated.
+     - settle, function, offset decks
+     - b9f0916: met there

@@ -50,21 +50,32 @@ bench of the stage simulates its extraction (doc/goaz_ota_layout.md).
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| INP, INN | input | differential input, plus or minus 0.5 V, common mode VCM within 0.1 V, source impedance up to 2 kohm |
+| INP, INN | input | differential input, plus or minus 0.5 V; common mode from VCM - 0.1 V to VCM + 0.05 V; source impedance up to 2 kohm |
 | OUTP, OUTN | output | differential output, plus or minus 1 V, valid 5 ns before P2 falls, 1 pF each |
 | AOP, AON | output | op-amp core outputs; the level above ties them to OUTP and OUTN, and the loop benches break the loop there |
 | CMTC, CMTG | output, input | first-stage CMFB control and tail gate; the level above ties them, and the loop benches break that loop there |
 | VCM | input | common-mode reference, 0.9 V |
 | IREF | input | 10 uA sunk into the stage |
-| P1, P1E, P2, P1B, P2B, PR, PRE, MODE | input | phases: P1 ticks 0 to 9, P1E 0 to 8, P1B 1 to 9, PR 0 to 6, P2 10 to 19, P2B 11 to 19; PRE and PR high in reset; MODE 1 is fast mode |
+| P1, P1E, P2, P1B, P2B, PR, PRE, MODE | input | phases, each given as the tick on which it rises and the tick on which it falls: P1 rises 0, falls 9; P1E 0, 8; P1B 1, 9; PR 0, 6; P2 10, 19; P2B 11, 19; PRE and PR high in reset; MODE 1 is fast mode |
 
-A tick is 10 ns in fast mode and 50 ns in slow mode. The phase generator that will make these phases from
-CLK, RST_N and SPEED is not built yet, so every bench clocks goaz_stage directly.
+A sample is 20 ticks, and a tick is 10 ns in fast mode and 50 ns in slow mode. A phase is high from its
+rising tick to its falling tick, so P1 and P2 last 9 ticks each. P1 falls a tick before P2 rises and P2 a
+tick before the next P1 rises; they never change on the same edge. The benches drive every edge in 0.2 ns
+through 100 ohm (scripts/phases.py). The phase generator that will make these phases from CLK, RST_N and
+SPEED is not built yet, so every bench clocks goaz_stage directly.
 
-The input common-mode range and the source impedance above were tried with the function deck at tt on
-the schematic, outside CI: the gain stays within 1.99 to 2.01 for an input common mode of 0.8 to 1.0 V
-(1.9862 to 2.0114 at 0.7 V, 1.8771 to 1.9731 at 1.1 V) and for 2 kohm in each input (2.0038 to 2.0113 at
-5 kohm). A common mode 0.3 V off VCM no longer latches the stage (0.6 V reads 1.9488 to 2.0795).
+The input common-mode range and the source impedance above are what `signoff sim` of the settle_fast,
+settle_slow, function and offset decks held at tt, ss_cold, ss_hot and ff_cold on commit b9f0916, outside
+CI, with the extracted core, 2 kohm in each input and the input common mode moved in 50 mV steps by
+`--at rin=2k --at vic=...` (offset with its 20 samples a corner). From VCM - 0.1 V to VCM + 0.05 V the
+step settles to 0.1% in at most 68.4 ns in fast mode and 290 ns in slow mode (both at ss_hot, VCM +
+0.05 V), the closed-loop gain (fast mode, as the function deck runs) stays within 1.9983 to 2.0080 and
+the offset after auto-zero is at most 0.742 mV (tt, VCM - 0.1 V). The 0.01% stretch row holds there only
+from VCM - 0.05 V to VCM. VCM + 0.1 V fails: at ss_cold and ss_hot the step does not settle to 0.1%
+within P2 in either mode (at tt it takes 65.4 ns fast and 221 ns slow); gain and offset were not run
+there. An earlier run of the function deck at tt alone, with the op-amp core from its schematic, gave a
+gain within 1.99 to 2.01 for an input common mode of 0.8 to 1.0 V; it tried no other corner, no settling
+and no offset.
 
 ## Results
 
@@ -73,14 +84,20 @@ The figures below come from `make signoff` on the tree of commit 61da72b (2026-1
 extracted from its layout and every other block from its schematic, at tt, ss_cold, ss_hot and ff_cold,
 and with 20 fixed-seed mismatch samples at each corner for offset and PSRR. The phase generator is not
 built, so the benches clock goaz_stage from the bench and the power rows leave out the logic. The worst
-figure is over every corner, level and sample. That run took 1858 s of wall time on 8 cores.
+figure is over every corner, level and sample. That run took 1858 s of wall time on 8 cores. Every bench
+drives the inputs through 100 ohm; the rows marked 2 kohm come from `signoff sim` of the same decks with
+2 kohm in each input and the input common mode at VCM (`--at rin=2k --at vic=0`), on commit b9f0916,
+outside CI. With 2 kohm the output moves away during the two ticks between P1E falling and P2 rising, so
+the step that settles grows from 1 V to 1.29 to 1.48 V.
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
 | Closed-loop gain | 1.99 to 2.01 | 2.0005 to 2.0077 | 2.0077 (tt), least 1.9997 (ff_cold) | met |
 | Start-up to valid samples | at most 5 us | 1.14 us fast, 1.90 us slow | 1.90 us (ss_hot) | met |
-| Settling to 0.1%, fast mode | at most 80 ns | 31.7 ns | 50.4 ns (ss_cold) | met |
-| Settling to 0.1%, slow mode | at most 400 ns | 136 ns | 199 ns (ss_hot) | met |
+| Settling to 0.1%, fast mode, 100 ohm sources | at most 80 ns | 31.7 ns | 50.4 ns (ss_cold) | met |
+| Settling to 0.1%, fast mode, 2 kohm sources | at most 80 ns | 34.5 ns | 50.3 ns (ss_cold) | met, outside CI |
+| Settling to 0.1%, slow mode, 100 ohm sources | at most 400 ns | 136 ns | 199 ns (ss_hot) | met |
+| Settling to 0.1%, slow mode, 2 kohm sources | at most 400 ns | 149 ns | 207 ns (ss_hot) | met, outside CI |
 | Op-amp DC gain, 1 V output range, both modes | at least 72 dB | 89.9 dB | 89.6 dB (ss_hot) | met |
 | Op-amp DC gain, drawn core alone (goaz_ota.toml) | at least 72 dB | 89.9 dB | 89.6 dB (ss_hot) | met, SIGNOFF PASS |
 | Phase margin, amplification, fast | at least 55 deg | 82.9 deg | 81.5 deg (ff_cold) | met |
@@ -94,7 +111,8 @@ figure is over every corner, level and sample. That run took 1858 s of wall time
 | PSRR at 1 MHz, hold, slow mode, 20 samples a corner | at least 40 dB | | 39.5 dB (ff_cold), 2 of 80 samples below 40 dB | missed |
 | Power, fast mode, tt | at most 1.2 mW | 0.881 mW | | met |
 | Power, slow mode, tt | at most 0.3 mW | 0.254 mW | | met |
-| Settling to 0.01%, fast (stretch) | at most 80 ns | 49.8 ns | 64.0 ns (ss_hot) | met |
+| Settling to 0.01%, fast (stretch), 100 ohm sources | at most 80 ns | 49.8 ns | 64.0 ns (ss_hot) | met |
+| Settling to 0.01%, fast (stretch), 2 kohm sources | at most 80 ns | 44.4 ns | 66.1 ns (ss_hot) | met, outside CI |
 | Slew boost ratio (stretch) | at least 3 | 3.95 | 3.20 (ss_cold) | met |
 | Recovery after a plus or minus 1 V sample (project) | at most 2 samples | 1 | 1 | met |
 | Start-up after a 100 ns reset (project) | at most 2.5 us | 1.04 us | 1.44 us (ss_cold) | met |

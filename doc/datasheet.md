@@ -14,18 +14,21 @@ and its figures come from its extraction, with the other blocks from their schem
 | Bias current IREF | 10 uA into the stage |
 | Load | 1 pF MIM on each output |
 | Input range | plus or minus 0.5 V differential |
+| Input common mode | VCM - 0.1 V to VCM + 0.05 V (README, ports of goaz_stage) |
+| Source impedance | up to 2 kohm in each input |
 
 ## Results at the typical corner
 
-From `make signoff` on the tree of commit 61da72b (2026-12-26), extracted core, tt (1.8 V, 27 C). The
-other corners are in the README.
+From `make signoff` on the tree of commit 61da72b (2026-12-26), extracted core, tt (1.8 V, 27 C), with
+100 ohm in each input; the 2 kohm rows come from `signoff sim` of the settling decks on commit b9f0916,
+outside CI. The other corners are in the README.
 
 | Figure | Value | Limit |
 |---|---|---|
 | Closed-loop gain | 2.0005 to 2.0077 | 1.99 to 2.01 |
-| Settling to 0.1%, 1 V differential step, fast mode | 31.7 ns | 80 ns |
-| Settling to 0.01%, fast mode | 49.8 ns | 80 ns (stretch) |
-| Settling to 0.1%, slow mode | 136 ns | 400 ns |
+| Settling to 0.1%, 1 V differential step, fast mode, 100 ohm / 2 kohm sources | 31.7 / 34.5 ns | 80 ns |
+| Settling to 0.01%, fast mode, 100 ohm / 2 kohm sources | 49.8 / 44.4 ns | 80 ns (stretch) |
+| Settling to 0.1%, slow mode, 100 ohm / 2 kohm sources | 136 / 149 ns | 400 ns |
 | Op-amp DC gain, outputs at -0.5, 0 and +0.5 V, fast / slow | 89.9 / 101.8 dB | 72 dB |
 | Phase margin, amplification / auto-zero / common mode, fast | 82.9 / 48.1 / 94.8 deg | 55 / 45 / 45 deg |
 | Phase margin, amplification / auto-zero / common mode, slow | 91.0 / 58.1 / 92.1 deg | 55 / 45 / 45 deg |
