@@ -74,8 +74,8 @@ the offset after auto-zero is at most 0.742 mV (tt, VCM - 0.1 V). The 0.01% stre
 from VCM - 0.05 V to VCM. VCM + 0.1 V fails: at ss_cold and ss_hot the step does not settle to 0.1%
 within P2 in either mode (at tt it takes 65.4 ns fast and 221 ns slow); gain and offset were not run
 there. An earlier run of the function deck at tt alone, with the op-amp core from its schematic, gave a
-gain within 1.99 to 2.01 for an input common mode of 0.8 to 1.0 V; it tried no other corner, no settling
-and no offset.
+gain within 1.99 to 2.01 for an input common mode of 0.8 to 1.0 V (recorded in commit be97d94); it tried
+no other corner, no settling and no offset.
 
 ## Results
 

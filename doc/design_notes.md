@@ -256,10 +256,20 @@ The remaining terms of XMS1 and XMNA fell 2.5 times when GTA and GTB were frozen
 
 None of these was kept. The slow-mode fifths carry about 2.2 times the mismatch of the whole devices at the same density, and the power of slow mode leaves no room to run them wider. Note also that the schematic core in slow mode at ss_cold still drifts by up to 3.5 mV/us a microsecond into the held P2, which its PSRR fit reads as ripple (24.0 dB worst), while the extracted core drifts by less than 0.13 mV/us there (the extraction with the shared track levels).
 
-
 The deck's slow run stopped 20 ns after P2 fell, so its fit took in the falling edge. It now stops 20 ns before, and the design with the fifth-strength ties read 36.9 dB at tt, 3 of 20 samples below 40 dB (signoff sim of psrr at tt, extracted core). Single nodes of the worst tt sample were then frozen in turn (20 pF to a rail in scratch copies of the slow run, extracted core). In the hold phase the core inputs' common mode moves by 0.21 of the supply ripple and GPA and GPB follow it, so the source-gate voltage of XMPA and XMPB carries 0.66 of the ripple, which DNA and DNB pass through KTA and KTB to the tail-boost gates. Freezing GTA and GTB took that sample from 37.5 to 43.2 dB, GPA and GPB to 42.2 dB, CMT to 40.2 dB and GP2L and GP2R to 38.9 dB, while holding GP1L and GP1R, DPA and DPB, or GNA and GNB to a rail made it worse (32.7, 32.0 and 30.4 dB).
 
 - Fix: XSGTA and XSGTB tie GTA and GTB to VBN in slow mode, where settling has room without the tail boost. Slow-mode PSRR reads 40.3 dB at tt, 39.8 dB at ss_cold, 42.0 dB at ss_hot and 39.5 dB at ff_cold, all in sample 11, with the next sample at 42.3 dB (ff_cold), so 2 of 80 samples stay below 40 dB. Fast mode reads 44.3 dB (ff_cold), slow-mode settling 136 ns at tt and 199 ns at ss_hot (make signoff on the tree of 61da72b).
 - Not kept: 0.5 pF from CMT to VSS in slow mode, its lower plate on an NMOS switch that opens in fast mode. On sample 11 at ff_cold 0.25, 0.5 and 1 pF read 42.1, 43.0 and 43.2 dB (scratch copies), and the whole configuration read 42.6 dB worst, but start-up after the mode change gave no valid sample at ss_cold and ss_hot, and the slow-mode held states at ss_hot gave no figure for pm_amp_slow and pm_cm_slow (signoff run of goaz.toml with the capacitor). Why was not analysed.
 - Not kept: 159 and 318 fF from GP2L and GP2R to VDD, ideal capacitors standing in for a slow-mode switched pair in the drawn core: sample 11 read 41.1 and 41.6 dB at tt and 40.5 and 41.1 dB at ss_cold, against 40.3 and 39.8 dB (scratch copies), too little for the two capacitors and switches it would add to the core.
 - Not kept: with the tail hold, the sensitivity of each device was measured again (1 mV gate source, mismatch off, the output phasor of a run without ripple subtracted, scratch copies of the slow run at tt on the drawn core) and weighted by the kit's threshold spread of each slow-mode fifth. XMS1 and XMS2 came first at 58 dB each, 13 dB ahead of XMNA, XMNB and the second-stage devices. A 106 fF VDD capacitor on GP1L and GP1R left their sensitivity where it was, while freezing GP2L and GP2R cut it by 7.4 dB. Each fifth of XMS1 and XMS2 then became two series pairs of 2/0.5 fingers in parallel, four times the gate area at the finger length of the replica, which carry 0.92 to 0.94 of the current of one 2/0.5 at the same gate over tt, ss, ff and -40 to 85 C (DC runs of single devices). Slow-mode PSRR read at least 48.0 dB over the 80 samples, fast mode 45.6 dB and the headroom 60.2 mV (ss_hot), but the slow-mode loop held at +1 V then peaked near 20 Hz with its phase at 162.5 deg at tt and 172.6 deg at ff_cold, so pm_amp_slow had no figure there (make signoff on the tree of 5dad76c). That is the low-frequency balance of the note on the right-half-plane pole; what in the stacked sources tips it was not analysed.
+
+## An input common mode above VCM did not settle at the ss corners
+
+The ports of goaz_stage allowed an input common mode within 0.1 V of VCM, but no bench had moved it. With
+2 kohm in each input and the common mode at VCM + 0.1 V, the step gave no 0.1% settling figure within P2
+in either mode at ss_cold and ss_hot, and the step that settles grew to 1.36 to 1.66 V there (signoff sim of
+settle_fast and settle_slow at the four corners, extracted core, commit b9f0916). At VCM + 0.05 V it
+settles in 68.4 ns fast and 290 ns slow (ss_hot), and from VCM - 0.1 V to VCM + 0.05 V gain and offset
+hold (function and offset, same commit). Why the high side fails was not analysed.
+
+- Fix: the stated range is VCM - 0.1 V to VCM + 0.05 V, the span that those runs hold at every corner.
