@@ -403,3 +403,10 @@ Results name their run. "tt" results come from ``signoff sim`` of the schematic 
      - Range narrowed to VCM - 0.1 to + 0.05 V; phase edges, 2 kohm settling stated.
      - settle, function, offset decks
      - b9f0916: met there
+   * - N11
+     - The offset row named no mode; its deck runs fast mode only, and one slow-mode ff_cold sample
+       exceeds 1 mV.
+     - minor
+     - README and datasheet name fast mode; slow mode stated failing at ff_cold.
+     - documents
+     - pending

@@ -37,7 +37,8 @@ outside CI. The other corners are in the README.
 | Power, fast / slow mode, without the phase generator | 0.881 / 0.254 mW | 1.2 / 0.3 mW |
 | Slew boost ratio | 3.95 | 3 (stretch) |
 
-Over the 20 mismatch samples of each corner, the offset after auto-zero is at most 0.713 mV (tt). The
+Over the 20 mismatch samples of each corner, the offset after auto-zero is at most 0.713 mV (tt) in fast
+mode, and slow mode fails at ff_cold, where one of the 20 samples is above 1 mV. The
 PSRR at 1 MHz in the hold phase is at least 44.3 dB in fast mode (ff_cold). In slow mode it misses its
 40 dB: 39.5 dB at ff_cold and 39.8 dB at ss_cold, in the same sample, and at least 40.3 dB at tt and
 42.0 dB at ss_hot.
