@@ -18,7 +18,6 @@ HOLD_FAST, HOLD_SLOW = 1e-6, 1e-6  # frozen phases rest this long before an AC r
 SCHEDULES = {
     "settle_fast": [("brief", FAST, 1, BRIEF)] + [("run", FAST, 1, 0)] * 2 + [("long", FAST, 1, 1e-6)],
     "settle_slow": [("brief", SLOW, 0, BRIEF)] + [("run", SLOW, 0, 0)] * 4 + [("long", SLOW, 0, 2e-6)],
-    "run_fast": [("brief", FAST, 1, BRIEF)] + [("run", FAST, 1, 0)] * 5,
     "function_fast": [("brief", FAST, 1, BRIEF)] + [("run", FAST, 1, 0)] * 10,
     "power": [("brief", FAST, 1, BRIEF)] + [("run", FAST, 1, 0)] * 3 + [("run", SLOW, 0, 0)] * 3,
     "recovery": [("brief", FAST, 1, BRIEF)] + [("run", FAST, 1, 0)] * 12,
@@ -41,6 +40,12 @@ MULTI = {
     "psrr": {
         "fast": [("brief", FAST, 1, BRIEF)] + [("run", FAST, 1, 0)] * 3 + [("long", FAST, 1, 1.15e-6)],
         "slow": [("brief", SLOW, 0, BRIEF)] + [("run", SLOW, 0, 0)] * 3 + [("long", SLOW, 0, 1e-6)],
+    },
+    # Fast mode reads the fifth sample after a brief reset; slow mode reads the third after a reset of
+    # 600 ns with PRE high.
+    "offset": {
+        "fast": [("brief", FAST, 1, BRIEF)] + [("run", FAST, 1, 0)] * 5,
+        "slow": [("brief", SLOW, 0, 600e-9)] + [("run", SLOW, 0, 0)] * 3,
     },
     "headroom": {
         "fast": [("brief", FAST, 1, BRIEF)] + [("run", FAST, 1, 0)] * 4,

@@ -107,7 +107,7 @@ the step that settles grows from 1 V to 1.29 to 1.48 V.
 | Phase margin, auto-zero, slow | at least 45 deg | 58.1 deg | 55.8 deg (ff_cold) | met |
 | Phase margin, common mode, slow | at least 45 deg | 92.1 deg | 88.1 deg (ss_hot) | met |
 | Offset after auto-zero, fast mode, 20 samples a corner | at most 1 mV | | 0.713 mV (tt) | met |
-| Offset after auto-zero, slow mode | at most 1 mV | | fails at ff_cold: one of 20 samples above 1 mV; no bench of the project runs slow mode yet | missed |
+| Offset after auto-zero, slow mode, 20 samples a corner | at most 1 mV | | 1.062 mV (ff_cold, sample 16; `signoff sim` of the offset deck at ff_cold alone) | missed |
 | PSRR at 1 MHz, hold, fast mode, 20 samples a corner | at least 40 dB | | 44.3 dB (ff_cold) | met |
 | PSRR at 1 MHz, hold, slow mode, 20 samples a corner | at least 40 dB | | 39.5 dB (ff_cold), 2 of 80 samples below 40 dB | missed |
 | Power, fast mode, tt | at most 1.2 mW | 0.881 mW | | met |
