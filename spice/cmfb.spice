@@ -1,5 +1,6 @@
-.subckt goaz_cmfb VDD VSS OUTP OUTN X1 X2 CMO CMT VCM VBN VBX P1 P1B P2 P2B GAZP GAZN P1EB PR MODE PRE PREB
-* Both loops refresh in P1 and take their references in P2. P2 is the boosted line. The P1 switches sit
+.subckt goaz_cmfb VDD VSS OUTP OUTN X1 X2 CMO CMT VCM VBN VBX P1 P1B P2 P2B GAZP GAZN P1EB PR PRB MODE PRE PREB
+* The output loop refreshes in P1 and the first-stage loop in PR, and both take their references in P2.
+* P2 is the boosted line. The P1 and PR switches sit
 * near VBN and stay plain, except the two on the outputs, which follow the auto-zero bootstraps. At rest CMO - (OUTP + OUTN)/2 = VBX - VCM
 * and CMT - (X1 + X2)/2 = VBN - VBX, so the sinks and the tail run at their design currents when the
 * outputs sit at VCM and the first-stage outputs at the second-stage replica level VBX.
@@ -37,12 +38,15 @@ XCRX1 RXT1 RXB1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 1 unit, same as the sense c
 XCRX2 RXT2 RXB2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XSX1 RXT1 VBX P2 P2B VDD VSS goaz_tg_sm
 XSX2 RXB1 VBN P2 P2B VDD VSS goaz_tg_sm
-XSX3 RXT1 X1 P1 P1B VDD VSS goaz_tg_sm
-XSX4 RXB1 CMT P1 P1B VDD VSS goaz_tg_sm
+* The refresh ends with PR, two ticks before P1E, so that auto-zero stores the offset with the loop as it
+* stands in P2. Refreshed through P1, the loop stood in auto-zero with the refresh capacitors on X and CMT,
+* and the steps of the common modes between that state and P2 came back as offset.
+XSX3 RXT1 X1 PR PRB VDD VSS goaz_tg_sm
+XSX4 RXB1 CMT PR PRB VDD VSS goaz_tg_sm
 XSX5 RXT2 VBX P2 P2B VDD VSS goaz_tg_sm
 XSX6 RXB2 VBN P2 P2B VDD VSS goaz_tg_sm
-XSX7 RXT2 X2 P1 P1B VDD VSS goaz_tg_sm
-XSX8 RXB2 CMT P1 P1B VDD VSS goaz_tg_sm
+XSX7 RXT2 X2 PR PRB VDD VSS goaz_tg_sm
+XSX8 RXB2 CMT PR PRB VDD VSS goaz_tg_sm
 
 * FIRST-STAGE TIES
 * While PR restores the nested block, the nested path cannot hold the first-stage common mode, and the

@@ -60,9 +60,9 @@ XBUFN_PR pr_buf pr_inv VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 XBUFP_PR pr_buf pr_inv VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XPASSN_PR pr_inv VDD pr_pass VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ passes the falling edge
 XPASSP_PR pr_inv VSS pr_pass VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ passes the rising edge
-XTN_PR PRT pr_pass VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ sixteen restore nfets and wire
-XTP_PR PRT pr_pass VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ three times the nfet
-XCN_PR PRC pr_buf VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ wire only, no switch in the stage takes PRC
+XTN_PR PRT pr_pass VSS VSS sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ sixteen restore nfets, four refresh nfets and wire
+XTP_PR PRT pr_pass VDD VDD sky130_fd_pr__pfet_01v8 w=5.25 l=0.15 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ three times the nfet
+XCN_PR PRC pr_buf VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ the four refresh pfets of the first-stage loop
 XCP_PR PRC pr_buf VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
 
 * PRE DRIVER

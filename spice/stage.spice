@@ -17,7 +17,7 @@ XBIAS VDD VSS IREF MODET MODEC VBN VBP VBPC VBX VBNC TR goaz_bias
 XOTA VDD VSS TN TP AOP AON X1 X2 CMO CMTG VCM VBN VBP VBPC VBNC TR PRT MODET MODEC goaz_ota
 
 * COMMON-MODE FEEDBACK
-XCMFB VDD VSS OUTP OUTN X1 X2 CMO CMTC VCM VBN VBX P1T P1C P2L P2C GAZP GAZN P1EC PRT MODET PRET PREC goaz_cmfb
+XCMFB VDD VSS OUTP OUTN X1 X2 CMO CMTC VCM VBN VBX P1T P1C P2L P2C GAZP GAZN P1EC PRT PRC MODET PRET PREC goaz_cmfb
 
 * SAMPLING NETWORK, POSITIVE SIDE
 * TP is the top plate of the INP side and the core's inverting input, so OUTP = VCM + 2 (INP - VCM).

@@ -273,3 +273,47 @@ settles in 68.4 ns fast and 290 ns slow (ss_hot), and from VCM - 0.1 V to VCM + 
 hold (function and offset, same commit). Why the high side fails was not analysed.
 
 - Fix: the stated range is VCM - 0.1 V to VCM + 0.05 V, the span that those runs hold at every corner.
+
+## The slow-mode offset after auto-zero reached 1.06 mV
+
+The offset deck ran fast mode only. Once it also ran slow mode, with its phase pins driven by
+sky130_fd_sc_hd__buf_2 cells, sample 16 at ff_cold read 1.062 mV against 1 mV and sample 4 read
+0.722 mV (signoff sim of offset at ff_cold, extracted core, commit a13d3e5). In slow mode the core's own
+offset is about twice its fast-mode one, and in sample 16 the core input TP - TN moved from 8.21 mV at the
+end of P1E to 8.88 mV at the end of P2, so auto-zero stored 0.67 mV less than the core had in P2. Over the
+same span the core input common mode fell from 0.920 to 0.891 V, the output common mode from 0.920 to
+0.844 V and CMT from 0.701 to 0.679 V, and the first-stage common mode rose from 0.726 to 0.752 V
+(scratch copies of the slow run of that sample, extracted core). The first-stage loop refreshed through
+P1, so at the end of P1E its refresh capacitors still sat on X1, X2 and CMT beside the one-unit sense
+capacitors, and in P2 the sense capacitors held it alone. The common modes stepped between the two states,
+and the mismatch of the slow-mode fifths turned the steps into a differential one.
+
+Single changes on sample 16, with the draws of every other device kept (scratch copies, ideal capacitors
+where named): 300 fF more from X1 and X2 to CMT read 0.351 mV, and the common modes at the two instants
+then agreed within 0.1 mV (input), 5.5 mV (output) and 0.2 mV (CMT); three times the output loop's sense
+capacitor read 1.128 mV, and both 0.532 mV; the start-up devices' gates on VSS read 1.350 mV (why this
+made it worse was not analysed); the tail boost free in slow mode read 0.972 mV. Sense and refresh
+capacitors of the first-stage loop at two, four and six units' area read 0.758, 0.515 and 0.420 mV on
+sample 16 and 0.395, 0.140 and 0.034 mV on sample 4.
+
+- Not kept: four and six units' area in both modes. The X nodes then carry the capacitors in fast mode
+  too, and pm_az_fast read 42.5 and 40.5 deg at ff_cold against 45 deg (signoff sim of loop_fast).
+- Not kept: about 310 fF more from each X node to CMT in slow mode only, through an NMOS switch on MODEC.
+  Over 20 samples it read at most 0.379 mV slow at ff_cold, 0.458 mV at tt and 0.502 mV at ss_hot, and
+  pm_az_fast 45.9 deg at ff_cold (signoff sim, extracted core), but a stronger first-stage loop passes
+  more supply ripple to the tail: sample 11 read 37.0 dB slow-mode PSRR at tt and 35.7 dB at ff_cold, and
+  with 100 to 230 fF still 37.2 to 37.9 dB at tt, against 40.4 and 39.7 dB with the switch open (scratch
+  copies of the PSRR deck's slow run).
+- Fix: the first-stage loop refreshes in PR, which ends two ticks before P1E, so auto-zero stores the
+  offset with the loop as it stands in P2. Its four refresh switches take PRT and PRC; the PRT driver grew
+  by a quarter for their gates, and the held states of the loop and gain decks pin the refresh capacitors,
+  which float in the azo state now. The scratch copy of sample 16 of commit a13d3e5 read 0.343 mV slow at
+  ff_cold, and sample 11 of the slow-mode switch design with its switch open read 41.0 dB slow-mode PSRR at
+  tt and 40.1 dB at ff_cold, against 40.4 and 39.7 dB. On the changed tree, at ff_cold over 20 samples, the
+  offset reads at most 0.472 mV fast and 0.432 mV slow, PSRR 44.1 dB fast and 39.9 dB slow (sample 11
+  alone below 40 dB), pm_amp, pm_az and pm_cm 81.5, 54.1 and 85.7 deg fast and 89.2, 65.0 and 85.2 deg
+  slow, DC gain at least 89.6 dB, and start-up at ss_cold 1.90 us (signoff sim of offset, psrr, loop_fast,
+  loop_slow and gain at ff_cold and startup at ss_cold, extracted core). pm_az rose because the refresh
+  capacitors no longer load X and CMT when P1E opens. Slow-mode PSRR stays short of 40 dB. Over the
+  other corners the offset reads at most 0.739 mV fast and 0.575 mV slow (ss_cold), 0.428 and 0.469 mV
+  at tt and 0.477 and 0.537 mV at ss_hot (signoff sim of offset, 20 samples a corner, same tree).
