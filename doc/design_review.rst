@@ -404,9 +404,16 @@ Results name their run. "tt" results come from ``signoff sim`` of the schematic 
      - settle, function, offset decks
      - b9f0916: met there
    * - N11
-     - The offset row named no mode; its deck runs fast mode only, and one slow-mode ff_cold sample
-       exceeds 1 mV.
+     - The offset row named no mode; its deck ran fast mode only, and one slow-mode ff_cold sample
+       exceeded 1 mV.
      - minor
-     - README and datasheet name fast mode; slow mode stated failing at ff_cold.
+     - README and datasheet give each mode's offset.
      - documents
-     - pending
+     - CI (6eda253): 0.739 mV fast, 0.575 mV slow
+   * - N12
+     - Slow-mode offset read 1.062 mV at ff_cold; the first-stage CMFB refreshed through P1, so common
+       modes stepped between auto-zero and P2.
+     - serious
+     - Refresh in PR; slew boost ratio 2.91 at ss_cold, pending.
+     - offset, slew
+     - CI (6eda253): met

@@ -79,51 +79,58 @@ no other corner, no settling and no offset.
 
 ## Results
 
-The figures below come from `make signoff` on the tree of commit 61da72b (2026-12-26), which runs
-`signoff run signoff/goaz.toml` and `signoff run signoff/goaz_ota.toml` side by side, with the op-amp core
-extracted from its layout and every other block from its schematic, at tt, ss_cold, ss_hot and ff_cold,
-and with 20 fixed-seed mismatch samples at each corner for offset and PSRR. The phase generator is not
-built, so the benches clock goaz_stage from the bench and the power rows leave out the logic. The worst
-figure is over every corner, level and sample. That run took 1858 s of wall time on 8 cores. Every bench
+The figures below come from the CI run of commit 6eda253 (2026-12-27), `.ci/run` on a clean clone with an
+empty HOME, which runs `make test`: `signoff run signoff/goaz.toml` and `signoff run signoff/goaz_ota.toml`
+side by side, with the op-amp core extracted from its layout and every other block from its schematic, at
+tt, ss_cold, ss_hot and ff_cold, and with 20 fixed-seed mismatch samples at each corner for offset and PSRR.
+The phase generator is not built, so the benches clock goaz_stage from the bench and the power rows leave
+out the logic; the offset deck alone drives its phase pins through sky130_fd_sc_hd__buf_2 cells. The worst
+figure is over every corner, level and sample. That run took 3679 s of wall time on 8 cores. Every bench
 drives the inputs through 100 ohm; the rows marked 2 kohm come from `signoff sim` of the same decks with
 2 kohm in each input and the input common mode at VCM (`--at rin=2k --at vic=0`), on commit b9f0916,
-outside CI. With 2 kohm the output moves away during the two ticks between P1E falling and P2 rising, so
-the step that settles grows from 1 V to 1.29 to 1.48 V.
+outside CI, before the first-stage CMFB moved its refresh into PR, and were not run again since. With
+2 kohm the output moves away during the two ticks between P1E falling and P2 rising, so the step that
+settles grows from 1 V to 1.29 to 1.48 V.
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
-| Closed-loop gain | 1.99 to 2.01 | 2.0005 to 2.0077 | 2.0077 (tt), least 1.9997 (ff_cold) | met |
+| Closed-loop gain | 1.99 to 2.01 | 2.0005 to 2.0081 | 2.0081 (tt), least 1.9982 (ss_cold) | met |
 | Start-up to valid samples | at most 5 us | 1.14 us fast, 1.90 us slow | 1.90 us (ss_hot) | met |
-| Settling to 0.1%, fast mode, 100 ohm sources | at most 80 ns | 31.7 ns | 50.4 ns (ss_cold) | met |
+| Settling to 0.1%, fast mode, 100 ohm sources | at most 80 ns | 40.3 ns | 56.2 ns (ss_cold) | met |
 | Settling to 0.1%, fast mode, 2 kohm sources | at most 80 ns | 34.5 ns | 50.3 ns (ss_cold) | met, outside CI |
-| Settling to 0.1%, slow mode, 100 ohm sources | at most 400 ns | 136 ns | 199 ns (ss_hot) | met |
+| Settling to 0.1%, slow mode, 100 ohm sources | at most 400 ns | 153 ns | 209 ns (ss_hot) | met |
 | Settling to 0.1%, slow mode, 2 kohm sources | at most 400 ns | 149 ns | 207 ns (ss_hot) | met, outside CI |
-| Op-amp DC gain, 1 V output range, both modes | at least 72 dB | 89.9 dB | 89.6 dB (ss_hot) | met |
-| Op-amp DC gain, drawn core alone (goaz_ota.toml) | at least 72 dB | 89.9 dB | 89.6 dB (ss_hot) | met, SIGNOFF PASS |
-| Phase margin, amplification, fast | at least 55 deg | 82.9 deg | 81.5 deg (ff_cold) | met |
-| Phase margin, auto-zero, fast | at least 45 deg | 48.1 deg | 46.0 deg (ff_cold) | met |
-| Phase margin, common mode, fast | at least 45 deg | 94.8 deg | 87.4 deg (ss_hot) | met |
-| Phase margin, amplification, slow | at least 55 deg | 91.0 deg | 89.8 deg (ff_cold) | met |
-| Phase margin, auto-zero, slow | at least 45 deg | 58.1 deg | 55.8 deg (ff_cold) | met |
-| Phase margin, common mode, slow | at least 45 deg | 92.1 deg | 88.1 deg (ss_hot) | met |
-| Offset after auto-zero, fast mode, 20 samples a corner | at most 1 mV | | 0.713 mV (tt) | met |
-| Offset after auto-zero, slow mode, 20 samples a corner | at most 1 mV | | 1.062 mV (ff_cold, sample 16; `signoff sim` of the offset deck at ff_cold alone) | missed |
-| PSRR at 1 MHz, hold, fast mode, 20 samples a corner | at least 40 dB | | 44.3 dB (ff_cold) | met |
-| PSRR at 1 MHz, hold, slow mode, 20 samples a corner | at least 40 dB | | 39.5 dB (ff_cold), 2 of 80 samples below 40 dB | missed |
-| Power, fast mode, tt | at most 1.2 mW | 0.881 mW | | met |
-| Power, slow mode, tt | at most 0.3 mW | 0.254 mW | | met |
-| Settling to 0.01%, fast (stretch), 100 ohm sources | at most 80 ns | 49.8 ns | 64.0 ns (ss_hot) | met |
+| Op-amp DC gain, 1 V output range, both modes | at least 72 dB | 89.7 dB | 89.5 dB (ss_hot) | met |
+| Op-amp DC gain, drawn core alone (goaz_ota.toml) | at least 72 dB | 89.7 dB | 89.5 dB (ss_hot) | met, SIGNOFF PASS |
+| Phase margin, amplification, fast | at least 55 deg | 83.2 deg | 81.5 deg (ff_cold) | met |
+| Phase margin, auto-zero, fast | at least 45 deg | 54.6 deg | 54.1 deg (ff_cold) | met |
+| Phase margin, common mode, fast | at least 45 deg | 84.2 deg | 82.5 deg (ss_hot) | met |
+| Phase margin, amplification, slow | at least 55 deg | 90.7 deg | 89.2 deg (ff_cold) | met |
+| Phase margin, auto-zero, slow | at least 45 deg | 66.1 deg | 61.4 deg (ss_cold) | met |
+| Phase margin, common mode, slow | at least 45 deg | 84.6 deg | 84.6 deg (tt) | met |
+| Offset after auto-zero, fast mode, 20 samples a corner | at most 1 mV | 0.428 mV | 0.739 mV (ss_cold) | met |
+| Offset after auto-zero, slow mode, 20 samples a corner | at most 1 mV | 0.469 mV | 0.575 mV (ss_cold) | met |
+| PSRR at 1 MHz, hold, fast mode, 20 samples a corner | at least 40 dB | 45.6 dB | 44.1 dB (ff_cold) | met |
+| PSRR at 1 MHz, hold, slow mode, 20 samples a corner | at least 40 dB | 40.7 dB | 39.9 dB (ff_cold), 1 of 80 samples below 40 dB | missed |
+| Power, fast mode, tt | at most 1.2 mW | 0.868 mW | | met |
+| Power, slow mode, tt | at most 0.3 mW | 0.253 mW | | met |
+| Settling to 0.01%, fast (stretch), 100 ohm sources | at most 80 ns | 70.4 ns | 78.3 ns (ss_hot) | met |
 | Settling to 0.01%, fast (stretch), 2 kohm sources | at most 80 ns | 44.4 ns | 66.1 ns (ss_hot) | met, outside CI |
-| Slew boost ratio (stretch) | at least 3 | 3.95 | 3.20 (ss_cold) | met |
+| Slew boost ratio (stretch) | at least 3 | 8.82 | 2.91 (ss_cold) | missed |
 | Recovery after a plus or minus 1 V sample (project) | at most 2 samples | 1 | 1 | met |
 | Start-up after a 100 ns reset (project) | at most 2.5 us | 1.04 us | 1.44 us (ss_cold) | met |
-| First-stage headroom, both modes (project) | at least 50 mV | 96.0 mV | 64.7 mV (ss_hot) | met |
+| First-stage headroom, both modes (project) | at least 50 mV | 112.8 mV | 67.8 mV (ss_hot) | met |
 | Oxide stress of boosted devices over VDD (project) | at most 0 V | 0.086 V | 0.086 V (tt) | missed |
 | Switch resistance, signal gates (project) | at most 2 kohm | 166 to 256 ohm | 901 ohm (input, ss_cold) | met |
 | Switch resistance, small CMFB gates (project) | at most 20 kohm | 1.28 kohm | 7.04 kohm (ss_cold) | met |
 | Model, logic and flow rows | | | | not built |
 
-The missed rows stand in signoff/pending with their figures. The drawn core is clean in Magic and KLayout
+The missed rows stand in signoff/pending with their figures. The first-stage CMFB refreshes in PR since
+commit 6eda253, which met the slow-mode offset row. It also raised the first-stage common mode in P2 by
+20 mV at ss_cold (settle_fast, `signoff sim` of commit a13d3e5 against the CI run of 6eda253), fast-mode
+settling to 0.1% at tt rose from 31.7 to 40.3 ns (make signoff of commit 61da72b against that CI run), and
+the slew boost ratio at ss_cold fell from 3.20 (`signoff sim` of slew on a13d3e5) to 2.91, below its
+stretch limit; the cause is not analysed further (design notes). The drawn core is clean in Magic and KLayout
 DRC, matches its schematic in netgen LVS and takes 6778.2 um2. Each bench's run time is in
 doc/bench_times.md, and the crossings of the ranges beyond CI are in doc/crossings.md; both come from
 runs of earlier commits, which they name.

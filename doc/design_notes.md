@@ -317,3 +317,11 @@ sample 16 and 0.395, 0.140 and 0.034 mV on sample 4.
   capacitors no longer load X and CMT when P1E opens. Slow-mode PSRR stays short of 40 dB. Over the
   other corners the offset reads at most 0.739 mV fast and 0.575 mV slow (ss_cold), 0.428 and 0.469 mV
   at tt and 0.477 and 0.537 mV at ss_hot (signoff sim of offset, 20 samples a corner, same tree).
+- Cost: the CI run of commit 6eda253 confirmed the figures above and gave the rest. The first-stage common
+  mode in P2 now sits 20 mV higher at ss_cold (0.771 against 0.751 V at rest, settle_fast, that CI run
+  against signoff sim on commit a13d3e5). Fast-mode settling to 0.1% reads 40.3 ns at tt and 56.2 ns at
+  ss_cold against 31.7 and 50.4 ns, the 0.01% stretch row 78.3 ns at ss_hot against 64.0 ns, and the slew
+  boost ratio 2.91 at ss_cold against 3.20 (57.7 and 19.8 V/us against 61.7 and 19.3 V/us, signoff sim of
+  slew on a13d3e5), below its stretch goal of 3; it stands in signoff/pending. The clamped run of the slew
+  deck holds PR high, so the refresh switches there also join X1 and X2 to VBX in P2. Why the refresh in
+  PR lifts the common mode, and how to bring it back, was not analysed in this change.
