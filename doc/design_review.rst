@@ -400,9 +400,10 @@ Results name their run. "tt" results come from ``signoff sim`` of the schematic 
    * - N10
      - Ports claimed VCM within 0.1 V; VCM + 0.1 V fails settling at ss_cold and ss_hot.
      - minor
-     - Range narrowed to VCM - 0.1 to + 0.05 V; phase edges, 2 kohm settling stated.
+     - Range narrowed to VCM - 0.1 to + 0.05 V; phase edges, 2 kohm settling stated. Since 6eda253
+       fast settling at VCM + 0.05 V misses 80 ns at ss_hot; range ends at VCM.
      - settle, function, offset decks
-     - b9f0916: met there
+     - b9f0916: met there; not run since
    * - N11
      - The offset row named no mode; its deck ran fast mode only, and one slow-mode ff_cold sample
        exceeded 1 mV.

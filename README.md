@@ -50,7 +50,7 @@ bench of the stage simulates its extraction (doc/goaz_ota_layout.md).
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| INP, INN | input | differential input, plus or minus 0.5 V; common mode from VCM - 0.1 V to VCM + 0.05 V; source impedance up to 2 kohm |
+| INP, INN | input | differential input, plus or minus 0.5 V; common mode from VCM - 0.1 V to VCM; source impedance up to 2 kohm |
 | OUTP, OUTN | output | differential output, plus or minus 1 V, valid 5 ns before P2 falls, 1 pF each |
 | AOP, AON | output | op-amp core outputs; the level above ties them to OUTP and OUTN, and the loop benches break the loop there |
 | CMTC, CMTG | output, input | first-stage CMFB control and tail gate; the level above ties them, and the loop benches break that loop there |
@@ -67,15 +67,16 @@ SPEED is not built yet, so every bench clocks goaz_stage directly.
 The input common-mode range and the source impedance above are what `signoff sim` of the settle_fast,
 settle_slow, function and offset decks held at tt, ss_cold, ss_hot and ff_cold on commit b9f0916, outside
 CI, with the extracted core, 2 kohm in each input and the input common mode moved in 50 mV steps by
-`--at rin=2k --at vic=...` (offset with its 20 samples a corner). From VCM - 0.1 V to VCM + 0.05 V the
-step settles to 0.1% in at most 68.4 ns in fast mode and 290 ns in slow mode (both at ss_hot, VCM +
-0.05 V), the closed-loop gain (fast mode, as the function deck runs) stays within 1.9983 to 2.0080 and
-the offset after auto-zero is at most 0.742 mV (tt, VCM - 0.1 V). The 0.01% stretch row holds there only
-from VCM - 0.05 V to VCM. VCM + 0.1 V fails: at ss_cold and ss_hot the step does not settle to 0.1%
-within P2 in either mode (at tt it takes 65.4 ns fast and 221 ns slow); gain and offset were not run
-there. An earlier run of the function deck at tt alone, with the op-amp core from its schematic, gave a
-gain within 1.99 to 2.01 for an input common mode of 0.8 to 1.0 V (recorded in commit be97d94); it tried
-no other corner, no settling and no offset.
+`--at rin=2k --at vic=...` (offset with its 20 samples a corner). At VCM + 0.05 V the fast-mode step does not
+settle to 0.1% within 80 ns at ss_hot since the first-stage CMFB refreshes in PR (commit 6eda253), so the
+stated range ends at VCM; the runs of b9f0916 held from VCM - 0.1 V to VCM, and that span was not run
+again on the current tree. From VCM - 0.1 V to VCM + 0.05 V the closed-loop gain (fast mode, as the
+function deck runs) stays within 1.9983 to 2.0080 and the offset after auto-zero is at most 0.742 mV (tt,
+VCM - 0.1 V). The 0.01% stretch row holds there only from VCM - 0.05 V to VCM. VCM + 0.1 V fails: at
+ss_cold and ss_hot the step does not settle to 0.1% within P2 in either mode (at tt it takes 65.4 ns fast
+and 221 ns slow); gain and offset were not run there. An earlier run of the function deck at tt alone,
+with the op-amp core from its schematic, gave a gain within 1.99 to 2.01 for an input common mode of 0.8
+to 1.0 V (recorded in commit be97d94); it tried no other corner, no settling and no offset.
 
 ## Results
 

@@ -14,7 +14,7 @@ and its figures come from its extraction, with the other blocks from their schem
 | Bias current IREF | 10 uA into the stage |
 | Load | 1 pF MIM on each output |
 | Input range | plus or minus 0.5 V differential |
-| Input common mode | VCM - 0.1 V to VCM + 0.05 V (README, ports of goaz_stage) |
+| Input common mode | VCM - 0.1 V to VCM (README, ports of goaz_stage) |
 | Source impedance | up to 2 kohm in each input |
 
 ## Results at the typical corner

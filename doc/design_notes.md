@@ -272,7 +272,8 @@ settle_fast and settle_slow at the four corners, extracted core, commit b9f0916)
 settles in 68.4 ns fast and 290 ns slow (ss_hot), and from VCM - 0.1 V to VCM + 0.05 V gain and offset
 hold (function and offset, same commit). Why the high side fails was not analysed.
 
-- Fix: the stated range is VCM - 0.1 V to VCM + 0.05 V, the span that those runs hold at every corner.
+- Fix: the stated range became VCM - 0.1 V to VCM + 0.05 V, the span that those runs held at every
+  corner on commit b9f0916; the note on the slow-mode offset below ends it at VCM.
 
 ## The slow-mode offset after auto-zero reached 1.06 mV
 
@@ -322,6 +323,8 @@ sample 16 and 0.395, 0.140 and 0.034 mV on sample 4.
   against signoff sim on commit a13d3e5). Fast-mode settling to 0.1% reads 40.3 ns at tt and 56.2 ns at
   ss_cold against 31.7 and 50.4 ns, the 0.01% stretch row 78.3 ns at ss_hot against 64.0 ns, and the slew
   boost ratio 2.91 at ss_cold against 3.20 (57.7 and 19.8 V/us against 61.7 and 19.3 V/us, signoff sim of
-  slew on a13d3e5), below its stretch goal of 3; it stands in signoff/pending. The clamped run of the slew
-  deck holds PR high, so the refresh switches there also join X1 and X2 to VBX in P2. Why the refresh in
-  PR lifts the common mode, and how to bring it back, was not analysed in this change.
+  slew on a13d3e5), below its stretch goal of 3; it stands in signoff/pending. The fast-mode step at
+  VCM + 0.05 V no longer settles within 80 ns at ss_hot, so the stated input common-mode range ends at
+  VCM. The clamped run of the slew deck holds PR high, so the refresh switches there also join X1 and X2
+  to VBX in P2. Why the refresh in PR lifts the common mode, and how to bring it back, was not analysed
+  in this change.
