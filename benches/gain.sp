@@ -44,11 +44,13 @@ foreach fast 1 0
     alterparam vin=$level
 
     * CLOCKED RUN INTO P2
-    * The third sample stops at tick 15 and P2 stays closed for 1 us (the same in slow mode).
+    * The third sample stops at tick 15 and P2 stays closed for 1 us (the same in slow mode). Steps of up
+    * to 2 ns read the six gains at ss_hot within 0.002 dB of steps of up to 0.5 ns, in half the time;
+    * with steps of up to 5 ns in slow mode the held state failed the hold check.
     let index_now = 6 - $fast
     set hold_index = $&index_now
     reset
-    tran 0.5n $stop_time
+    tran 0.5n $stop_time 0 2n
     set tran_stop = $stop_time
 .include hold_pin.inc
 

@@ -55,7 +55,10 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 save outp outn
 
 * FAST MODE: the fifth sample after a brief reset, and its change from the fourth
-tran 0.5n $&t_end_fast
+* Steps of up to 2 ns moved the worst CI sample (ss_cold, sample 7) from 0.7387 to 0.7360 mV and cut the
+* fast run by 29%. The figure is not converged in the step: with steps of up to 0.25 ns, sample 1 at
+* ss_hot read 0.103 mV against 0.130 mV with 0.5 ns and 0.134 mV with 2 ns.
+tran 0.5n $&t_end_fast 0 2n
 let vod = v(outp)-v(outn)
 meas tran vout find vod at=$&t_read_fast
 let vos_mv = 1000*abs(vout)/2
@@ -65,11 +68,11 @@ let drift_uv = 1e6*abs(vout-vout_prev)/2
 echo "drift_uv = $&drift_uv"
 
 * SLOW MODE: the third sample after a reset of 600 ns, 5 ns before P2 falls
-* Steps of up to 2 ns, as in the PSRR deck's slow run, cut the run's time.
+* Steps of up to 5 ns read sample 1 at ss_hot 0.2 uV from steps of up to 2 ns, in 56% of the time.
 alterparam sel_fast=0
 alterparam sel_slow=1
 reset
-tran 0.5n $&t_stop_slow 0 2n
+tran 0.5n $&t_stop_slow 0 5n
 let vod = v(outp)-v(outn)
 meas tran vout_slow find vod at=$&t_read_slow
 let vos_slow_mv = 1000*abs(vout_slow)/2

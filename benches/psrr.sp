@@ -32,17 +32,18 @@ set wr_vecnames
 save outp outn vdd
 
 * FAST MODE
-tran 0.5n $&t_stop_fast
+* A step of up to 2 ns read sample 1 at ss_hot 0.002 dB from a step of up to 0.5 ns, in 55% of the time.
+tran 0.5n $&t_stop_fast 0 2n
 let vod = v(outp)-v(outn)
 let supply = v(vdd)
 wrdata psrr_fast.dat vod supply
 
 * SLOW MODE
-* A step of up to 2 ns reads the same figure to 0.1 dB and halves the run.
+* A step of up to 5 ns read sample 1 at ss_hot 0.04 dB from a step of up to 2 ns, in 60% of the time.
 alterparam sel_fast=0
 alterparam sel_slow=1
 reset
-tran 0.5n $&t_stop_slow 0 2n
+tran 0.5n $&t_stop_slow 0 5n
 let vod = v(outp)-v(outn)
 let supply = v(vdd)
 wrdata psrr_slow.dat vod supply

@@ -26,7 +26,10 @@ save outp outn inp inn p2 vdd mode
 
 * FAST MODE FIRST
 * Every node starts at 0 V.
-tran 0.5n $&t_end_fast uic
+* Steps of up to 2 ns in all three runs read the same three start-up times at ss_hot as steps of up to
+* 0.5 ns, to 10 ps, in 55% of the time, and so did steps of up to 5 ns in the slow and short runs. The
+* slow run takes 5 ns, the others 2 ns.
+tran 0.5n $&t_end_fast 0 2n uic
 let vod = v(outp)-v(outn)
 let phase2 = v(p2)
 let supply = v(vdd)
@@ -39,7 +42,7 @@ alterparam sel_fast=0
 alterparam sel_slow=1
 alterparam sel_short=0
 reset
-tran 0.5n $&t_end_slow uic
+tran 0.5n $&t_end_slow 0 5n uic
 let vod = v(outp)-v(outn)
 let phase2 = v(p2)
 let supply = v(vdd)
@@ -52,7 +55,7 @@ wrdata startup_slow.dat vod phase2 supply modeline vid
 alterparam sel_slow=0
 alterparam sel_short=1
 reset
-tran 0.5n $&t_end_short uic
+tran 0.5n $&t_end_short 0 2n uic
 let vod = v(outp)-v(outn)
 let phase2 = v(p2)
 let supply = v(vdd)

@@ -328,3 +328,31 @@ sample 16 and 0.395, 0.140 and 0.034 mV on sample 4.
   VCM. The clamped run of the slew deck holds PR high, so the refresh switches there also join X1 and X2
   to VBX in P2. Why the refresh in PR lifts the common mode, and how to bring it back, was not analysed
   in this change.
+
+## CI ran past its time limit
+
+The CI run of commit a8a35b6 on a clean clone took 7670 s of wall time on 8 cores, where the run of
+6eda253, with the same figures, had taken 3676 s, and the project's CI stopped its run of a8a35b6 at its limit
+of 7200 s. Its runs summed to 64224 s, against 13188 s in the CI run of 892c003: an offset run took 221 s on
+average against 23 s, since the deck runs slow mode too with kit buffers on its phase pins, and a PSRR run
+213 s against 30 s (file times of the run folders of the a8a35b6 run). Most transients were bound to steps
+of at most 0.5 ns by their print step, far finer than their held phases need, and in the decks that run
+several schedules the sources of the unselected ones, at level zero, still set a breakpoint at each of their
+corners, and each breakpoint costs a string of short steps.
+
+- Fix: the unselected schedules' corners lie 1 s later, past the end of every run (scripts/phases.py). The
+  transients of the start-up, gain, loop, offset and PSRR decks take steps of up to 2 ns, and the slow
+  runs of start-up, offset and PSRR up to 5 ns. On single runs at ss_hot (scratch copies of the a8a35b6
+  run folders, 8 runs at a time on the 8 cores), with both changes: the start-up times agreed to 10 ps in
+  55% of the former time with 2 ns in all three runs, and in 41% with 5 ns in the slow and short runs; the
+  DC gains within 0.002 dB in 47%; PSRR within 0.04 dB in 60%; offset in 71%, where the worst sample of
+  CI (ss_cold, sample 7) read 0.7360 mV against 0.7387 mV. With the 2 ns step alone, the phase margins
+  agreed within 0.02 deg in fast mode and 0.001 deg in slow mode, in 56% of the time in fast mode.
+  `signoff sim` of startup at ss_hot on the changed decks (2 ns, 5 ns in the slow run), alone on the machine,
+  read 1.90044 us for start-up and 1.24043 us for the short reset, as the CI run of a8a35b6, in 321 s.
+- Not kept: steps of up to 5 ns in the slow-mode transients of the gain and loop decks, whose held states
+  then failed the hold check at ss_hot, so their figures were NaN.
+- Noticed: the offset figure is not converged in the step. Sample 1 at ss_hot read 0.103 mV with steps of
+  up to 0.25 ns, 0.130 mV with 0.5 ns and 0.134 mV with 2 ns (scratch copies, fast mode); the spread of
+  about 30 uV is small beside the limit of 1 mV but larger than the change that the step makes here. Not
+  analysed further.
