@@ -8,6 +8,10 @@ goaz op-amp DC gain in place, held in P2 at three output levels in both modes
 .include fixture.inc
 .include holds.inc
 .include phases/gain_hold.inc
+* Gear's rule: with the trapezoidal rule and steps of up to 2 ns the held P2 state rang at ff_cold and
+* tt (drift up to 1.83 mV, pin current up to 580 nA, clean-clone CI run of 62c2495 here), and the hold
+* check refused it; with Gear's rule the same corners held within 0.23 mV and 7.1 nA (scratch copies).
+.option method=gear
 .csparam supply_level={vdd}
 .csparam t_end_fast={t_end_fast}
 .csparam t_end_slow={t_end_slow}
@@ -45,8 +49,9 @@ foreach fast 1 0
 
     * CLOCKED RUN INTO P2
     * The third sample stops at tick 15 and P2 stays closed for 1 us (the same in slow mode). Steps of up
-    * to 2 ns read the six gains at ss_hot within 0.002 dB of steps of up to 0.5 ns, in half the time;
-    * with steps of up to 5 ns in slow mode the held state failed the hold check.
+    * to 2 ns with Gear's rule read the six gains at tt, ss_hot and ff_cold within 0.08 dB of trapezoidal
+    * steps of up to 0.5 ns, in 60% of the time at ff_cold; with trapezoidal steps of up to 5 ns in slow
+    * mode the held state failed the hold check.
     let index_now = 6 - $fast
     set hold_index = $&index_now
     reset

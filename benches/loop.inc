@@ -25,9 +25,9 @@ while k <= $#states
   let index_now = $indices[$&k] + $mode_offset
   set hold_index = $&index_now
   reset
-  * Steps of up to 2 ns read the three margins at ss_hot within 0.02 deg of steps of up to 0.5 ns in fast
-  * mode and within 0.001 deg in slow mode, and halved the transients; with steps of up to 5 ns the
-  * slow-mode held states failed the hold check.
+  * Steps of up to 2 ns with Gear's rule (set in the deck) read the three margins at tt, ss_cold and
+  * ff_cold within 0.9 deg of trapezoidal steps of up to 0.5 ns; with trapezoidal steps of up to 5 ns
+  * the slow-mode held states failed the hold check.
   tran 0.5n $&t_end 0 2n
   set tran_stop = $&t_end
   let vod_held = v(outp)[length(time)-1] - v(outn)[length(time)-1]

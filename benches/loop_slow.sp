@@ -4,6 +4,11 @@ goaz loop stability, slow mode, by double injection at the core outputs
 .include fixture.inc
 .include holds.inc
 .include phases/hold_slow.inc
+* Gear's rule: with the trapezoidal rule and steps of up to 2 ns the held states rang at ff_cold and
+* tt (drift up to 1.32 mV, pin current up to 340 nA, clean-clone CI run of 62c2495 here) and the hold
+* check refused them; with Gear's rule tt, ss_cold and ff_cold held within 0.45 mV and 9 nA (scratch
+* copies).
+.option method=gear
 .csparam supply_level={vdd}
 .csparam t_end={t_end}
 

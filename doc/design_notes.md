@@ -332,13 +332,13 @@ sample 16 and 0.395, 0.140 and 0.034 mV on sample 4.
 ## CI ran past its time limit
 
 The CI run of commit a8a35b6 on a clean clone took 7670 s of wall time on 8 cores, where the run of
-6eda253, with the same figures, had taken 3676 s, and the project's CI stopped its run of a8a35b6 at its limit
-of 7200 s. Its runs summed to 64224 s, against 13188 s in the CI run of 892c003: an offset run took 221 s on
-average against 23 s, since the deck runs slow mode too with kit buffers on its phase pins, and a PSRR run
-213 s against 30 s (file times of the run folders of the a8a35b6 run). Most transients were bound to steps
-of at most 0.5 ns by their print step, far finer than their held phases need, and in the decks that run
-several schedules the sources of the unselected ones, at level zero, still set a breakpoint at each of their
-corners, and each breakpoint costs a string of short steps.
+6eda253, with the same figures, had taken 3679 s, and the project's CI stopped its run of a8a35b6 at its
+limit of 7200 s. Its runs summed to 64224 s, against 13188 s in the CI run of 892c003: an offset run
+took 221 s on average against 23 s, since the deck runs slow mode too with kit buffers on its phase pins,
+and a PSRR run 213 s against 30 s (file times of the run folders of the a8a35b6 run). Most transients were
+bound to steps of at most 0.5 ns by their print step, far finer than their held phases need, and in the
+decks that run several schedules the sources of the unselected ones, at level zero, still set a breakpoint
+at each of their corners, and each breakpoint costs a string of short steps.
 
 - Fix: the unselected schedules' corners lie 1 s later, past the end of every run (scripts/phases.py). The
   transients of the start-up, gain, loop, offset and PSRR decks take steps of up to 2 ns, and the slow
@@ -352,6 +352,21 @@ corners, and each breakpoint costs a string of short steps.
   read 1.90044 us for start-up and 1.24043 us for the short reset, as the CI run of a8a35b6, in 321 s.
 - Not kept: steps of up to 5 ns in the slow-mode transients of the gain and loop decks, whose held states
   then failed the hold check at ss_hot, so their figures were NaN.
+- Failed in CI: the project's CI ran commit 62c2495 in 4188 s but failed. With the trapezoidal rule and
+  steps of up to 2 ns the held P2 states of the gain and loop decks rang, so the gain and the slow-mode
+  margins at tt and ff_cold and the fast-mode margins at ff_cold had no figure. In a clean-clone CI run
+  here, stopped after 35 minutes, those held states drifted up to 1.83 mV and carried pin currents up to
+  580 nA, against the hold check's 1 mV and 100 nA. Steps of 0.5 ns with the moved corners were not
+  kept: the gain deck's pin current at ff_cold rose to 78 nA from 7.5 nA, near the limit, and with 1 ns
+  the check failed.
+- Fix: the gain and loop decks integrate with Gear's rule, with steps of up to 2 ns. On scratch copies of
+  that run's folders, 8 runs at a time: the held states at tt, ss_cold and ff_cold (gain also at ss_hot)
+  drifted at most 0.44 mV, with gaps of at most 0.024 mV and pin currents of at most 8.9 nA; the DC gains
+  at tt, ss_hot and ff_cold read within 0.08 dB of the a8a35b6 CI run, and the margins at tt, ss_cold and
+  ff_cold within 0.9 deg, in about the time of the trapezoidal rule at 2 ns. The largest move is pm_cm_fast
+  at ff_cold, 84.90 against 85.71 deg. Gear's rule with steps of up to 0.5 ns read 81.59, 54.47 and
+  84.87 deg there, within 0.04 deg of 2 ns, so the move comes from the rule, whose trapezoidal held state
+  at 0.5 ns carried 77 nA on a pin.
 - Noticed: the offset figure is not converged in the step. Sample 1 at ss_hot read 0.103 mV with steps of
   up to 0.25 ns, 0.130 mV with 0.5 ns and 0.134 mV with 2 ns (scratch copies, fast mode); the spread of
   about 30 uV is small beside the limit of 1 mV but larger than the change that the step makes here. Not
