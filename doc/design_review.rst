@@ -118,7 +118,7 @@ Results name their run. "tt" results come from ``signoff sim`` of the schematic 
      - minor
      - Offset and PSRR run on goaz_stage.
      - CI wall time
-     - 27 min for signoff run on 8 cores
+     - CI (ef16d0d): 70 min for signoff run of goaz.toml on 8 cores
    * - R2-1
      - From 0 V the auto-zero connection has a stable dead state: inputs and outputs at ground, pair off,
        X at VDD.
@@ -343,10 +343,11 @@ Results name their run. "tt" results come from ``signoff sim`` of the schematic 
    * - AR-5
      - CI time.
      - minor
-     - Shorter schedules and a 0.5 ns step, both configurations side by side, the KLU solver and shorter
-       start-up and PSRR schedules; every bench's time is in doc/bench_times.md.
+     - Shorter schedules, both configurations side by side, the KLU solver, steps of up to 2 ns (5 ns
+       in slow offset, PSRR and start-up runs), Gear's rule in gain and loop decks, unselected schedules
+       past the run's end; every bench's time is in doc/bench_times.md.
      - .ci/run prints its wall time
-     - CI (892c003): 1552 s of wall time on 8 cores, 13188 s of runs
+     - CI (ef16d0d): 4339 s of wall time on 8 cores, 34964 s of runs
    * - AR-6
      - The capture instant.
      - minor
@@ -410,7 +411,7 @@ Results name their run. "tt" results come from ``signoff sim`` of the schematic 
      - minor
      - README and datasheet give each mode's offset.
      - documents
-     - CI (6eda253): 0.739 mV fast, 0.575 mV slow
+     - CI (ef16d0d): 0.736 mV fast, 0.576 mV slow
    * - N12
      - Slow-mode offset read 1.062 mV at ff_cold; the first-stage CMFB refreshed through P1, so common
        modes stepped between auto-zero and P2.

@@ -80,13 +80,13 @@ to 1.0 V (recorded in commit be97d94); it tried no other corner, no settling and
 
 ## Results
 
-The figures below come from the CI run of commit 6eda253 (2026-12-27), `.ci/run` on a clean clone with an
+The figures below come from the CI run of commit ef16d0d (2026-12-31), `.ci/run` on a clean clone with an
 empty HOME, which runs `make test`: `signoff run signoff/goaz.toml` and `signoff run signoff/goaz_ota.toml`
 side by side, with the op-amp core extracted from its layout and every other block from its schematic, at
 tt, ss_cold, ss_hot and ff_cold, and with 20 fixed-seed mismatch samples at each corner for offset and PSRR.
 The phase generator is not built, so the benches clock goaz_stage from the bench and the power rows leave
 out the logic; the offset deck alone drives its phase pins through sky130_fd_sc_hd__buf_2 cells. The worst
-figure is over every corner, level and sample. That run took 3679 s of wall time on 8 cores. Every bench
+figure is over every corner, level and sample. That run took 4339 s of wall time on 8 cores. Every bench
 drives the inputs through 100 ohm; the rows marked 2 kohm come from `signoff sim` of the same decks with
 2 kohm in each input and the input common mode at VCM (`--at rin=2k --at vic=0`), on commit b9f0916,
 outside CI, before the first-stage CMFB moved its refresh into PR, and were not run again since. With
@@ -101,16 +101,16 @@ settles grows from 1 V to 1.29 to 1.48 V.
 | Settling to 0.1%, fast mode, 2 kohm sources | at most 80 ns | 34.5 ns | 50.3 ns (ss_cold) | met, outside CI |
 | Settling to 0.1%, slow mode, 100 ohm sources | at most 400 ns | 153 ns | 209 ns (ss_hot) | met |
 | Settling to 0.1%, slow mode, 2 kohm sources | at most 400 ns | 149 ns | 207 ns (ss_hot) | met, outside CI |
-| Op-amp DC gain, 1 V output range, both modes | at least 72 dB | 89.7 dB | 89.5 dB (ss_hot) | met |
-| Op-amp DC gain, drawn core alone (goaz_ota.toml) | at least 72 dB | 89.7 dB | 89.5 dB (ss_hot) | met, SIGNOFF PASS |
-| Phase margin, amplification, fast | at least 55 deg | 83.2 deg | 81.5 deg (ff_cold) | met |
-| Phase margin, auto-zero, fast | at least 45 deg | 54.6 deg | 54.1 deg (ff_cold) | met |
-| Phase margin, common mode, fast | at least 45 deg | 84.2 deg | 82.5 deg (ss_hot) | met |
-| Phase margin, amplification, slow | at least 55 deg | 90.7 deg | 89.2 deg (ff_cold) | met |
+| Op-amp DC gain, 1 V output range, both modes | at least 72 dB | 89.6 dB | 89.4 dB (ss_hot) | met |
+| Op-amp DC gain, drawn core alone (goaz_ota.toml) | at least 72 dB | 89.6 dB | 89.4 dB (ss_hot) | met, SIGNOFF PASS |
+| Phase margin, amplification, fast | at least 55 deg | 83.2 deg | 81.6 deg (ff_cold) | met |
+| Phase margin, auto-zero, fast | at least 45 deg | 54.7 deg | 54.5 deg (ff_cold) | met |
+| Phase margin, common mode, fast | at least 45 deg | 84.1 deg | 82.5 deg (ss_hot) | met |
+| Phase margin, amplification, slow | at least 55 deg | 90.7 deg | 89.1 deg (ff_cold) | met |
 | Phase margin, auto-zero, slow | at least 45 deg | 66.1 deg | 61.4 deg (ss_cold) | met |
-| Phase margin, common mode, slow | at least 45 deg | 84.6 deg | 84.6 deg (tt) | met |
-| Offset after auto-zero, fast mode, 20 samples a corner | at most 1 mV | 0.428 mV | 0.739 mV (ss_cold) | met |
-| Offset after auto-zero, slow mode, 20 samples a corner | at most 1 mV | 0.469 mV | 0.575 mV (ss_cold) | met |
+| Phase margin, common mode, slow | at least 45 deg | 84.7 deg | 84.7 deg (tt) | met |
+| Offset after auto-zero, fast mode, 20 samples a corner | at most 1 mV | 0.437 mV | 0.736 mV (ss_cold) | met |
+| Offset after auto-zero, slow mode, 20 samples a corner | at most 1 mV | 0.470 mV | 0.576 mV (ss_cold) | met |
 | PSRR at 1 MHz, hold, fast mode, 20 samples a corner | at least 40 dB | 45.6 dB | 44.1 dB (ff_cold) | met |
 | PSRR at 1 MHz, hold, slow mode, 20 samples a corner | at least 40 dB | 40.7 dB | 39.9 dB (ff_cold), 1 of 80 samples below 40 dB | missed |
 | Power, fast mode, tt | at most 1.2 mW | 0.868 mW | | met |
