@@ -366,7 +366,8 @@ at each of their corners, and each breakpoint costs a string of short steps.
   ff_cold within 0.9 deg, in about the time of the trapezoidal rule at 2 ns. The largest move is pm_cm_fast
   at ff_cold, 84.90 against 85.71 deg. Gear's rule with steps of up to 0.5 ns read 81.59, 54.47 and
   84.87 deg there, within 0.04 deg of 2 ns, so the move comes from the rule, whose trapezoidal held state
-  at 0.5 ns carried 77 nA on a pin.
+  at 0.5 ns carried 77 nA on a pin. The CI run of ef16d0d on a clean clone here took 4339 s; every held
+  state of the gain and loop decks passed the hold check (at most 0.61 mV, 0.040 mV and 9 nA).
 - Noticed: the offset figure is not converged in the step. Sample 1 at ss_hot read 0.103 mV with steps of
   up to 0.25 ns, 0.130 mV with 0.5 ns and 0.134 mV with 2 ns (scratch copies, fast mode); the spread of
   about 30 uV is small beside the limit of 1 mV but larger than the change that the step makes here. Not
